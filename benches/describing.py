@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from yerva import fixture, measure
+
+CARRIER = 2.44e9
+PERIOD = 1.0 / CARRIER
+BANK = 4
+CODES = (0, 2, 4, 6, 8, 10, 12, 15)
+AMPLITUDES_MV = (100, 200, 300, 340, 400, 460, 550)   # differential peak
+SETTLE_PERIODS = 15                                   # 6.1 ns
+MEASURE_PERIODS = 4
+STEPS_PER_PERIOD = 200
+HOLD_RELEASE = 4e-9
+HOLD = {"nb": 10, "xpair.vg": 100, "xpair.gp": 200, "xpair.gn": 200}   # node: series ohms
+START_MARGIN = 1.5
+CALIBRATED_MV = 340
+VECTORS = ["vpos", "vneg", "ipos", "ineg"]
+PORTS = {"core": ("tankp", "tankn", "vtp", "vtn"), "coil": ("coilp", "coiln", "vcp", "vcn")}
+
+
+# DECK
+
+def body(vdd):
+    bank = "\n".join(f"VB{k} sb{k} 0 {vdd if (BANK >> k) & 1 else 0}\nRB{k} sb{k} b{k} 200"
+                     for k in range(3))
+    bits = "\n".join(f"VD{k} sd{k} 0 0\nRD{k} sd{k} d{k} 200" for k in range(4))
+    hold = "\n".join(f"SH{k} {node} rh{k} hold 0 hold\nRH{k} rh{k} ch{k} {ohms}\nCH{k} ch{k} 0 1u"
+                     for k, (node, ohms) in enumerate(HOLD.items()))
+    return f"""
+.include {fixture.ROOT}/benches/models/coil.spice
+
+* The real part of the tank current is about a tenth of the reactive part, and the default
+* reltol moves it by up to 1% at large swing.
+.options reltol=1e-5
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IIB vdd nb 10u
+XMREF nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCNB nb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30    ; NB decoupling of the top level
+
+* CORE
+XPAIR tankp tankn sp sn nb vdd 0 yerva_colpitts
+XTAIL sp sn nb tailon d0 d1 d2 d3 0 yerva_tail_dac
+XBANK tankp tankn b0 b1 b2 vdd 0 yerva_cap_bank
+CWSP sp 0 10f    ; wire estimate
+CWSN sn 0 10f    ; wire estimate
+
+* CONTROL LEVELS
+VTAILON stailon 0 {vdd}
+RTAILON stailon tailon 200
+{bits}
+{bank}
+
+* TANK DRIVE
+* Antiphase sines around VDD. The .ac stimulus is a unit differential voltage.
+VTP tankp 0 DC {vdd} AC 0.5 SIN({vdd} 0 {CARRIER:g} 0 0 0)
+VTN tankn 0 DC {vdd} AC 0.5 180 SIN({vdd} 0 {CARRIER:g} 0 0 0)
+
+* COIL
+* Driven on its own for its loss only, centre tap at VDD as in the IP.
+XL coilp coiln vdd 0 yerva_coil
+VCP coilp 0 DC {vdd} AC 0.5
+VCN coiln 0 DC {vdd} AC 0.5 180
+
+* SETTLING HOLD
+* NB, VG and the pair's gates sit behind tens of kilohms and need about 300 ns to settle once the
+* drive starts. Each is held at its operating point by a 1 uF capacitor through a switch until
+* {HOLD_RELEASE * 1e9:g} ns, so only fast nodes are left to settle before the Fourier window. The series
+* resistors let the gates keep their own ripple, so nothing steps at the release. The hold is off in .ac.
+.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+VHOLD hold 0 DC 0 PWL(0 1 {HOLD_RELEASE:g} 1 {HOLD_RELEASE + 20e-12:g} 0)
+{hold}
+"""
+
+
+def code_levels(code, vdd):
+    return [f"alter vd{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
+
+
+def drive(amplitude, vdd):
+    half = amplitude / 2.0
+    return [f"alter @vtp[sin] = [ {vdd} {half:g} {CARRIER:g} 0 0 0 ]",
+            f"alter @vtn[sin] = [ {vdd} {-half:g} {CARRIER:g} 0 0 0 ]"]
+
+
+def probe(port, name):
+    plus, minus, source_plus, source_minus = PORTS[port]
+    return [f"let vpos = v({plus})", f"let vneg = v({minus})",
+            f"let ipos = {source_plus}#branch", f"let ineg = {source_minus}#branch",
+            f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
+
+
+def control(vdd):
+    step = PERIOD / STEPS_PER_PERIOD
+    start = SETTLE_PERIODS * PERIOD - 2 * step    # the first stored point can land up to a step late
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * PERIOD
+    # read_wrdata wants two rows, and ngspice 45 gives a single point for lin 2, so the sweep has three
+    sweep = f"ac lin 3 {CARRIER:g} {CARRIER * 1.0002:g}"
+    lines = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save tankp tankn vtp#branch vtn#branch coilp coiln vcp#branch vcn#branch " + " ".join(HOLD),
+        "",
+        "op",
+    ]
+    for k, node in enumerate(HOLD):
+        lines += [f"let held{k} = v({node})", f'echo "held {node} $&held{k}"']
+    lines += [
+        "destroy all",
+        "",
+        sweep,
+        *probe("coil", "coil_ac"),
+    ]
+    for code in CODES:
+        lines += ["", *code_levels(code, vdd), sweep, *probe("core", f"code{code}_ac")]
+        for amplitude in AMPLITUDES_MV:
+            lines += [*drive(amplitude * 1e-3, vdd),
+                      f"tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}",
+                      *probe("core", f"code{code}_a{amplitude}")]
+    return "\n".join(lines)
+
+
+# EXTRACTION
+
+def differential(vp, vn, ip, in_):
+    """Differential voltage and port current into the circuit.
+
+    Source branch currents flow into the circuit as their negative. The port current
+    (Ip - In) / 2 pairs with Vp - Vn so that their product is the differential power.
+    """
+    return vp - vn, -(ip - in_) / 2.0
+
+
+def ac_admittance(path):
+    freq, vectors = measure.read_wrdata(path, VECTORS)
+    if abs(freq[0] / CARRIER - 1) > 1e-6:
+        raise ValueError(f"{path}: first point is at {freq[0]:.6g} Hz, not the carrier")
+    voltage, current = differential(*(vectors[name][0] for name in VECTORS))
+    return current / voltage
+
+
+def fundamental(t, x, t0, t1):
+    """Fourier coefficient at the carrier over [t0, t1], linear between samples."""
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    values = np.interp(grid, t, x)
+    return 2.0 / (t1 - t0) * np.trapezoid(values * np.exp(-2j * np.pi * CARRIER * grid), grid)
+
+
+def tran_admittance(path):
+    t, vectors = measure.read_wrdata(path, VECTORS)
+    t0 = SETTLE_PERIODS * PERIOD
+    t1 = (SETTLE_PERIODS + MEASURE_PERIODS) * PERIOD
+    measure.require_span(t, t1, 0.01 * PERIOD)
+    if t[0] > t0 + 0.01 * PERIOD:
+        raise ValueError(f"{path}: record starts at {t[0]:.6g} s, after {t0:.6g} s")
+    voltage, current = differential(*(vectors[name] for name in VECTORS))
+    return fundamental(t, current, t0, t1) / fundamental(t, voltage, t0, t1)
+
+
+def check_hold(log, vdd):
+    """The held nodes must be the core's own, so the gates sit at VG and nothing floats."""
+    held = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "held" and fields[1] in HOLD:
+            held[fields[1]] = float(fields[2])
+    if set(held) != set(HOLD):
+        raise fixture.SimulationError(f"held nodes missing from the log: {sorted(set(HOLD) - set(held))}")
+    for node, level in held.items():
+        if not 0.2 < level < vdd:
+            raise fixture.SimulationError(f"held node {node} is at {level:.4g} V at the operating point")
+    for gate in ("xpair.gp", "xpair.gn"):
+        if abs(held[gate] - held["xpair.vg"]) > 1e-3:
+            raise fixture.SimulationError(f"{gate} is not at VG at the operating point")
+
+
+# FIGURES
+
+def steady_amplitude(amplitudes, margins):
+    """Amplitude where the margin falls through 1, from the small-signal end."""
+    if margins[0] <= 1.0:
+        return 0.0
+    for k in range(1, len(margins)):
+        if margins[k] < 1.0:
+            low, high = margins[k - 1], margins[k]
+            return amplitudes[k - 1] + (low - 1.0) / (low - high) * (amplitudes[k] - amplitudes[k - 1])
+    return float(amplitudes[-1])
+
+
+def amplitude_at_margin(codes, small_signal, steady, target):
+    """Steady amplitude at the first code, going up, whose small-signal margin reaches target."""
+    for k, margin in enumerate(small_signal):
+        if margin < target:
+            continue
+        if k == 0:
+            print(f"code {codes[0]} already has a margin of {margin:.3f}, its amplitude is a bound",
+                  file=sys.stderr)
+            return steady[0]
+        fraction = (target - small_signal[k - 1]) / (margin - small_signal[k - 1])
+        return steady[k - 1] + fraction * (steady[k] - steady[k - 1])
+    print(f"no code reaches a margin of {target}", file=sys.stderr)
+    return float(AMPLITUDES_MV[-1])
+
+
+def margin_at_amplitude(small_signal, steady, target):
+    """Small-signal margin between codes where the steady amplitude first reaches target, else 0."""
+    for k, amplitude in enumerate(steady):
+        if amplitude < target:
+            continue
+        if k == 0:
+            return small_signal[0]
+        fraction = (target - steady[k - 1]) / (amplitude - steady[k - 1])
+        return small_signal[k - 1] + fraction * (small_signal[k] - small_signal[k - 1])
+    return 0.0
+
+
+def main():
+    env = fixture.corner()
+    vdd = env["vdd"]
+    folder = env["dir"]
+    log = fixture.run(folder, "describing",
+                      fixture.deck("yerva core describing function", body(vdd), control(vdd), vdd))
+    check_hold(log, vdd)
+
+    coil_conductance = ac_admittance(folder / "coil_ac.txt").real
+    if not coil_conductance > 0:
+        raise fixture.SimulationError(f"coil loss conductance {coil_conductance:.4g} S is not positive")
+    print(f"coil_r_diff_ohm = {1.0 / coil_conductance:.2f}")
+
+    amplitudes = (0,) + AMPLITUDES_MV
+    rows = []
+    small_signal = []
+    steady = []
+    for code in CODES:
+        admittances = [ac_admittance(folder / f"code{code}_ac.txt")]
+        admittances += [tran_admittance(folder / f"code{code}_a{amplitude}.txt")
+                        for amplitude in AMPLITUDES_MV]
+        margins = [-admittance.real / coil_conductance for admittance in admittances]
+        if not np.all(np.isfinite(margins)):
+            raise fixture.SimulationError(f"code {code}: margin is not finite")
+        for amplitude, margin in zip(amplitudes, margins):
+            print(f"margin{amplitude}_code{code} = {margin:.4f}")
+            rows.append((code, amplitude, margin))
+        small_signal.append(margins[0])
+        steady.append(steady_amplitude(amplitudes, margins))
+        print(f"steady_mv_code{code} = {steady[-1]:.1f}")
+
+    print(f"amp_at_margin15_mv = {amplitude_at_margin(CODES, small_signal, steady, START_MARGIN):.1f}")
+    calibrated = [margin for margin, amplitude in zip(small_signal, steady) if amplitude >= CALIBRATED_MV]
+    if not calibrated:
+        print(f"no code reaches {CALIBRATED_MV} mV", file=sys.stderr)
+    print(f"margin_at_340_min = {min(calibrated, default=0.0):.4f}")
+    print(f"margin_at_340_interp = {margin_at_amplitude(small_signal, steady, CALIBRATED_MV):.4f}")
+
+    with open(folder / "describing.csv", "w") as table:
+        table.write("code,amplitude_mv,margin\n")
+        for code, amplitude, margin in rows:
+            table.write(f"{code},{amplitude},{margin:.6f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fixture.SimulationError, ValueError) as error:
+        print(f"describing bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,224 @@
+"""Testbench text around the whole IP, shared by the vco, nyquist and tune benches."""
+
+import os
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+CLOCK_PERIOD = 25e-9
+RESET_RELEASE = 20e-9
+ENABLE_TIME = 100e-9
+IMBALANCE = 1e-3                 # differential tank offset held at the enable edge
+COIL_DC_OHMS = 2 * 3.519         # both series halves of benches/models/coil.spice
+NOISE_STEP = 100e-12             # each step is a breakpoint, so never finer
+NOISE_DELAY = 37e-12             # keeps the noise breakpoints off the clock edges
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"signoff variable {missing} is not set") from None
+
+
+def reference_levels(vdd):
+    """REFP and REFN from the bench, tracking the supply."""
+    refn = vdd - 0.2
+    return refn + 0.180, refn
+
+
+def static_logic(tail_on, code, bank):
+    """Stand-in for yerva_cal_cosim holding the drivers' inputs at fixed levels.
+
+    It holds no kit device, so the kit's mismatch draws keep the order of the transient deck.
+    """
+    bits = {f"D{k}": (code >> k) & 1 for k in range(4)}
+    bits.update({f"B{k}": (bank >> k) & 1 for k in range(3)})
+    bits["TAILON"] = 1 if tail_on else 0
+    bits["CLKEN"] = 0
+    lines = [
+        ".subckt yerva_cal_cosim CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3",
+        "+ L_B0 L_B1 L_B2 L_CLKEN CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS",
+    ]
+    for name, value in bits.items():
+        lines.append(f"V{name} S{name} VSS {{{value}*vdd}}")
+        lines.append(f"R{name} S{name} L_{name} 200")
+    for name in ("CODE3", "CODE2", "CODE1", "CODE0", "DONE", "FAIL"):
+        lines.append(f"R{name} {name} VSS 1meg")
+    lines.append(".ends yerva_cal_cosim")
+    return "\n".join(lines)
+
+
+def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0):
+    """The IP with its coil, package, mixer load and sources. logic is 'cosim' or 'static'."""
+    refp, refn = reference_levels(vdd)
+    parts = [
+        f".include {ROOT}/benches/models/coil.spice",
+        f".include {ROOT}/benches/models/package.spice",
+        f".include {ROOT}/benches/models/mixer_lo.spice",
+        f".include {ROOT}/cells/yerva_vco.spice",
+    ]
+    if logic == "cosim":
+        # The model card names the compiled RTL under $ROOT, which ngspice itself never expands.
+        cosim = (ROOT / "cells" / "yerva_cal_cosim.spice").read_text()
+        parts.append(cosim.replace("$ROOT", str(ROOT)))
+    else:
+        parts.append(static_logic(tail_on, code, latched_bank))
+
+    parts.append(f"""
+* SUPPLY AND PACKAGE
+VSUP vsup 0 {{vdd}}
+XPKG vsup 0 vdd vss yerva_package
+
+* COIL
+* VAP and VAN break the tank between coil and IP for the loop measurements.
+XL coilp coiln vdd vss yerva_coil
+VAP coilp tankp DC 0 AC 0
+VAN coiln tankn DC 0 AC 0
+
+* IP
+XIP vdd vss tankp tankn outp outn ibias refp refn clk rst_n en bank2 bank1 bank0
++ code3 code2 code1 code0 done fail yerva_vco
+
+* LOAD
+XMIX outp outn mixbias vss yerva_mixer_lo
+VMIX mixsrc 0 0.9
+RMIX mixsrc mixbias 1k
+
+* REFERENCES
+IIB vsup ibias 10u
+VRP vsup refp_s {vdd - refp:.4f}
+RRP refp_s refp 1k
+VRN vsup refn_s {vdd - refn:.4f}
+RRN refn_s refn 1k
+""")
+
+    if logic == "cosim":
+        half = CLOCK_PERIOD / 2
+        parts.append(f"""* CLOCK AND CONTROL
+VCLK clk_s 0 PULSE(0 {{vdd}} {half:g} 200p 200p {half - 200e-12:g} {CLOCK_PERIOD:g})
+RCLK clk_s clk 50
+VRST rst_s 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 0.5e-9:g} {{vdd}})
+RRST rst_s rst_n 1k
+VEN en_s 0 PWL(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 0.5e-9:g} {{vdd}})
+REN en_s en 1k
+""")
+    else:
+        parts.append("""* CLOCK AND CONTROL
+VCLK clk_s 0 0
+RCLK clk_s clk 50
+VRST rst_s 0 0
+RRST rst_s rst_n 1k
+VEN en_s 0 0
+REN en_s en 1k
+""")
+    for k in range(3):
+        level = "{vdd}" if (bank >> k) & 1 else "0"
+        parts.append(f"VBK{k} bank{k}_s 0 {level}\nRBK{k} bank{k}_s bank{k} 1k")
+
+    parts.append(f"""
+* START-UP CONDITIONS
+* A DC current through the coil's series loss holds the tank 1 mV off balance at the enable edge.
+IIMB tankp tankn DC {IMBALANCE / COIL_DC_OHMS:.6g}
+""")
+    if noise_sigma > 0:
+        parts.append(f"""* Seeded tank noise at the level of the coil's own noise, one source a side, so both the
+* differential and the common mode are excited. A noise breakpoint that falls on another source's
+* edge stalls the time step, hence the odd delay. Current sources carry it directly, because a
+* B source scaled from a TRRANDOM voltage stalled the step at the tail's turn-on.
+INP tankp vss DC 0 TRRANDOM(2 {NOISE_STEP:g} {NOISE_DELAY:g} {noise_sigma:.4g} 0)
+INN tankn vss DC 0 TRRANDOM(2 {NOISE_STEP:g} {NOISE_DELAY:g} {noise_sigma:.4g} 0)
+""")
+    return "\n".join(parts)
+
+
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+
+
+def deck(title, body, control, vdd):
+    env = corner()
+    return "\n".join([
+        f"* {title}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".param vdd={vdd}",
+        body,
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text, timeout=1800):
+    """Runs one deck with ngspice in folder; raises on any failure."""
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name} timed out after {timeout} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    for bad in ("Error", "error:", "singular matrix", "Timestep too small", "simulation(s) aborted"):
+        if bad in text:
+            raise SimulationError(f"{name}: '{bad}' in {log}")
+    return text
+
+
+def printed(text, name):
+    """The last value that a deck printed as 'name = number'."""
+    value = None
+    for line in text.splitlines():
+        head, _, tail = line.partition("=")
+        if head.strip() == name and tail.strip():
+            try:
+                value = float(tail.split()[0])
+            except ValueError:
+                raise SimulationError(f"unreadable value for {name}: {line!r}") from None
+    if value is None:
+        raise SimulationError(f"{name} was not printed")
+    return value
+
+
+def coil_noise_sigma(folder, step=NOISE_STEP):
+    """Noise current of the coil's loss at the carrier, as a per-step sigma."""
+    text = f"""* coil noise
+.include {ROOT}/benches/models/coil.spice
+VDD vdd 0 0
+XL p n vdd 0 yerva_coil
+IIN p n DC 0 AC 1
+RDC n 0 1g
+.control
+noise v(p,n) IIN lin 1 2.44g 2.44g
+setplot noise1
+let density = inoise_spectrum
+echo "inoise = $&density"
+.endc
+.end
+"""
+    density = printed(run(folder, "coil_noise", text), "inoise")
+    if not density > 0:
+        raise SimulationError("coil noise density is not positive")
+    return density * (1.0 / (2.0 * step)) ** 0.5
