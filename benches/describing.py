@@ -36,8 +36,8 @@ def body(vdd):
     return f"""
 .include {fixture.ROOT}/benches/models/coil.spice
 
-* The real part of the tank current is about a tenth of the reactive part, and the default
-* reltol moves it by up to 1% at large swing.
+* reltol is tightened because the real part of the tank current is about a tenth of the reactive
+* part, and at the default the margin moves by up to 1% at large swing.
 .options reltol=1e-5
 
 * SUPPLY AND BIAS
@@ -130,13 +130,13 @@ def control(vdd):
 
 # EXTRACTION
 
-def differential(vp, vn, ip, in_):
+def differential(v_plus, v_minus, i_plus, i_minus):
     """Differential voltage and port current into the circuit.
 
-    Source branch currents flow into the circuit as their negative. The port current
+    A source's branch current flows into the circuit as its negative. The port current
     (Ip - In) / 2 pairs with Vp - Vn so that their product is the differential power.
     """
-    return vp - vn, -(ip - in_) / 2.0
+    return v_plus - v_minus, -(i_plus - i_minus) / 2.0
 
 
 def ac_admittance(path):
@@ -212,7 +212,7 @@ def amplitude_at_margin(codes, small_signal, steady, target):
 
 
 def margin_at_amplitude(small_signal, steady, target):
-    """Small-signal margin between codes where the steady amplitude first reaches target, else 0."""
+    """Small-signal margin, interpolated between codes, at a steady amplitude of target mV (0 if none)."""
     for k, amplitude in enumerate(steady):
         if amplitude < target:
             continue

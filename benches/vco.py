@@ -76,7 +76,7 @@ def main():
                                  period=1 / carrier)
     spur, spur_frequency = measure.largest_spur_dbc(time, differential, start, STOP)
     window = time >= start
-    idd = float(np.trapz(vectors["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
+    idd = float(np.trapezoid(vectors["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
     common_ac = common[window] - np.mean(common[window])
     cm_amplitude = (np.max(common_ac) - np.min(common_ac)) / 2
 

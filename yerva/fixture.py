@@ -36,8 +36,8 @@ def corner():
 
 def reference_levels(vdd):
     """REFP and REFN from the bench, tracking the supply."""
-    refn = vdd - 0.2
-    return refn + 0.180, refn
+    refn = vdd - 0.15
+    return refn + 0.113, refn
 
 
 def static_logic(tail_on, code, bank):
