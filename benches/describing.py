@@ -48,7 +48,7 @@ XCNB nb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30    ; NB decoupling of the top lev
 
 * CORE
 XPAIR tankp tankn sp sn nb vdd 0 yerva_colpitts
-XTAIL sp sn nb tailon d0 d1 d2 d3 0 yerva_tail_dac
+XTAIL sp sn nb tailon d0 d1 d2 d3 vdd 0 yerva_tail_dac
 XBANK tankp tankn b0 b1 b2 vdd 0 yerva_cap_bank
 CWSP sp 0 10f    ; wire estimate
 CWSN sn 0 10f    ; wire estimate

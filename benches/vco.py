@@ -25,6 +25,7 @@ def transient(env, sigma):
     # d_cosim runs its Icarus process once, so the check is read from the transient's own
     # operating point rather than from a separate op.
     control = f"""
+option numdgt=9
 save v(tankp) v(tankn) vsup#branch v(code3) v(code2) v(code1) v(code0) v(done) v(fail) {CHECK}
 option klu
 tran 10p {STOP:g} 0 10p
@@ -81,7 +82,9 @@ def main():
     cm_amplitude = (np.max(common_ac) - np.min(common_ac)) / 2
 
     margin, check_ac = loop.margin_at(env, vdd, code, BANK, carrier)
-    if not math.isclose(check_ac, check_tran, rel_tol=0, abs_tol=1e-9):
+    # A different mismatch draw moves VG by millivolts. The decks differ only in what drives the
+    # logic side, which moves the operating point by microvolts at 125 C, hence 50 uV.
+    if not math.isclose(check_ac, check_tran, rel_tol=0, abs_tol=50e-6):
         raise fixture.SimulationError(
             f"the .ac deck drew other mismatch: check {check_ac:.9f} V against {check_tran:.9f} V")
 

@@ -1,25 +1,25 @@
 .subckt yerva_cap_bank TANKP TANKN B0 B1 B2 VDD VSS
 * Each bit is a MIM pair with an NMOS switch in the middle. The plates' inner nodes are biased through
 * res_high_po from the inverted bit, so an on switch has its source at 0 V and an off switch has both
-* junctions reverse biased by VDD. One unit is 76 fF per side (about 1.5% of tuning at 2.44 GHz).
+* junctions reverse biased by VDD. One unit is 79 fF per side (about 1.5% of tuning at 2.44 GHz).
 
 * BIT 0, ONE UNIT
-XCP0 TANKP A0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCN0 TANKN C0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCP0 TANKP A0 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
+XCN0 TANKN C0 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 XS0 A0 B0 C0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74   ; 45 ohm on, Q of the unit near 60
 XRA0 A0 BB0 VSS sky130_fd_pr__res_high_po w=0.69 l=80   ; 38 kohm, 45 times the plate's reactance
 XRC0 C0 BB0 VSS sky130_fd_pr__res_high_po w=0.69 l=80
 
 * BIT 1, TWO UNITS
-XCP1 TANKP A1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCN1 TANKN C1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCP1 TANKP A1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XCN1 TANKN C1 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XS1 A1 B1 C1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XRA1 A1 BB1 VSS sky130_fd_pr__res_high_po w=0.69 l=40
 XRC1 C1 BB1 VSS sky130_fd_pr__res_high_po w=0.69 l=40
 
 * BIT 2, FOUR UNITS
-XCP2 TANKP A2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCN2 TANKN C2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCP2 TANKP A2 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+XCN2 TANKN C2 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 XS2 A2 B2 C2 VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=4.64 ps=13.22
 XRA2 A2 BB2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
 XRC2 C2 BB2 VSS sky130_fd_pr__res_high_po w=0.69 l=20

@@ -5,7 +5,7 @@
 * REFNO share one common mode at the trip whatever the supply and corner.
 XCCP TANKP GP sky130_fd_pr__cap_mim_m3_1 w=10.34 l=10.34 mult=1   $ 220 fF, passes 0.84 of the swing at 40 fF tank load
 XCCN TANKN GN sky130_fd_pr__cap_mim_m3_1 w=10.34 l=10.34 mult=1   $ matches XCCP
-XRBP GP REFN VSS sky130_fd_pr__res_high_po w=0.35 l=25.9 mult=1   $ 25 kohm, 6 ns bias recovery, 35 kohm seen from the tank
+XRBP GP REFN VSS sky130_fd_pr__res_high_po w=0.35 l=25.9 mult=1   $ 25 kohm, 6 ns bias recovery, about 35 kohm seen from the tank
 XRBN GN REFN VSS sky130_fd_pr__res_high_po w=0.35 l=25.9 mult=1   $ matches XRBP
 CWTP TANKP VSS 3f                                                   $ wire estimate
 CWTN TANKN VSS 3f                                                   $ wire estimate

@@ -8,7 +8,7 @@ XCNB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30      ; holds NB against the 
 
 * CORE
 XPAIR TANKP TANKN SP SN IBIAS VDD VSS yerva_colpitts
-XTAIL SP SN IBIAS TAILON D0 D1 D2 D3 VSS yerva_tail_dac
+XTAIL SP SN IBIAS TAILON D0 D1 D2 D3 VDD VSS yerva_tail_dac
 XBANK TANKP TANKN B0 B1 B2 VDD VSS yerva_cap_bank
 
 * AMPLITUDE LOOP

@@ -103,3 +103,25 @@ Findings
      - EN high at the first clock after reset counts as a rising EN, and a reset pulse with EN
        held high starts a new calibration after release.
      - ``tb/yerva_cal_tb.sv`` covers both. Fixed.
+
+Changes to the architecture
+---------------------------
+
+These changes were made during design. Each is small enough that the findings above still hold,
+and none eases a limit.
+
+- The comparator is a static preamplifier, whose two input pairs share one tail and balance
+  exactly when DET - REP equals REFPO - REFNO, followed by a single-pair StrongARM latch and the
+  NAND SR latch. A StrongARM taking the four inputs directly kicked the detector's filter nodes by
+  about 85 mV at every clock edge, and the detector recovered unevenly, moving the threshold by
+  about 10 mV on DET - REP.
+- The detector's gates are AC-coupled and biased from REFN (case C1 above), so the bench supplies
+  REFN = VDD - 0.150 V and REFP = REFN + 0.113 V, each through 1 kohm.
+- The VG bias is a replica of the pair inside ``yerva_colpitts``, fed from NB, on 0.4 V of
+  headroom for the tail sinks.
+- The tail base is 1.5 mA a side with a 100 uA unit (full scale 3.0 mA), not 1.2 mA. Both sides
+  draw up to 5.8 mA at full scale, above the 5 mA core budget but inside the 12 mA supply row.
+- The Nyquist loop takes its voltages from the IP's own ground. Taken from the bench's ground,
+  the opened IP (tank pins held) rang on the package inductance in the common mode and was itself
+  unstable, which the count cannot allow. T grows at high frequency, so the contour is closed
+  analytically from the asymptotic order of det(I - T) (``yerva/loop.py``).

@@ -40,3 +40,25 @@ d_cosim runs once
 An `op` before `tran` in the whole-circuit deck started the Icarus process, and the transient
 then failed with "This VVP simulation has already run". The mismatch check is now read from the
 transient's own operating point.
+
+Calibration trips on a current overshoot
+----------------------------------------
+
+At ff_cold the search stopped at code 0 and settled at code 1 with 336 mV, below the 340 mV row
+(`signoff sim ... vco --corner ff_cold --samples 0`). Each time a DAC unit was switched on, its
+drain jumped from 0 V to the source node and kicked the sinks' common gate through Cgd. That gate
+holds about 20 pF and sat on the 10 uA reference diode alone, so it took about 70 ns to recover,
+which is the whole 75 ns dwell at a code. The comparator then saw the amplitude of a current
+that the code does not hold. The tail DAC now mirrors a local 100 uA diode with 3.2 pF of
+decoupling, which recovers about ten times faster.
+
+One-clock low on EN restarts the search
+---------------------------------------
+
+In one ss_hot whole-circuit run the logic saw EN low for one clock at 763 ns. It dropped the tail
+for a cycle and restarted the search from code 0, and the run settled at code 7 with 164 mV. The
+bench drives EN from a steady source through 1 kohm, and a rerun of the same deck with a shorter
+stop time did not repeat it, so we take it for an artefact of the d_cosim interface rather than
+of the circuit. The logic now needs EN low on two clocks running before it stops or restarts,
+which also filters a real glitch on the pin. `tb/yerva_cal_tb.sv` holds a one-clock low on EN
+after DONE and checks that nothing moves.

@@ -30,23 +30,28 @@ module yerva_cal (
 
     state_t     state;
     logic [1:0] dwell;
-    logic       en_meta, en_sync, en_last;
-    logic       start;
+    logic       en_meta, en_sync, en_last, en_older;
+    logic       start, stop;
 
     // EN SYNCHRONISER AND EDGE
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
-            en_last <= 1'b0;
+            en_meta  <= 1'b0;
+            en_sync  <= 1'b0;
+            en_last  <= 1'b0;
+            en_older <= 1'b0;
         end else begin
-            en_meta <= EN;
-            en_sync <= en_meta;
-            en_last <= en_sync;
+            en_meta  <= EN;
+            en_sync  <= en_meta;
+            en_last  <= en_sync;
+            en_older <= en_last;
         end
     end
 
-    assign start = en_sync & ~en_last;
+    // EN must be seen low on two clocks running to stop or to restart, so a one-clock low
+    // neither drops the tail nor restarts the search.
+    assign start = en_sync & ~en_last & ~en_older;
+    assign stop  = ~en_sync & ~en_last;
 
     // SEARCH
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -59,7 +64,7 @@ module yerva_cal (
             CLKEN  <= 1'b0;
             DONE   <= 1'b0;
             FAIL   <= 1'b0;
-        end else if (!en_sync) begin
+        end else if (stop) begin
             state  <= IDLE;
             dwell  <= '0;
             TAILON <= 1'b0;

@@ -155,6 +155,12 @@ module yerva_cal_tb;
         repeat (10) @(posedge clk);
         #1 check(bankq === 3'd3 && code === 4'd7 && done === 1'b1, "BANK changed after DONE is ignored");
 
+        // ONE-CLOCK LOW ON EN
+        @(negedge clk) en = 1'b0;
+        @(negedge clk) en = 1'b1;
+        repeat (6) @(posedge clk);
+        #1 check(done === 1'b1 && code === 4'd7 && tailon === 1'b1, "a one-clock low on EN is ignored");
+
         // FALLING EN
         en = 1'b0;
         repeat (4) @(posedge clk);

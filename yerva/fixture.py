@@ -54,7 +54,7 @@ def static_logic(tail_on, code, bank):
         "+ L_B0 L_B1 L_B2 L_CLKEN CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS",
     ]
     for name, value in bits.items():
-        lines.append(f"V{name} S{name} VSS {{{value}*vdd}}")
+        lines.append(f"V{name} S{name} 0 {{{value}*vdd}}")     # node 0, as the bridges are
         lines.append(f"R{name} S{name} L_{name} 200")
     for name in ("CODE3", "CODE2", "CODE1", "CODE0", "DONE", "FAIL"):
         lines.append(f"R{name} {name} VSS 1meg")
