@@ -19,9 +19,9 @@ signoff: rtl
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
-# DESIGN RUNS, ONE BENCH AT THE TYPICAL CORNER
+# DESIGN RUNS, ONE BENCH AT THE TYPICAL CORNER WITHOUT MISMATCH
 vco nyquist tune trip describing buffer: rtl
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -21,9 +21,9 @@ CHECK = "v(xip.xpair.vg)"        # mismatch-only DC level printed by both decks
 
 def transient(env, sigma):
     vdd = env["vdd"]
-    body = fixture.bench(vdd, logic="cosim", bank=BANK, noise_sigma=sigma)
-    # d_cosim runs its Icarus process once, so the check is read from the transient's own
-    # operating point rather than from a separate op.
+    body = fixture.bench(vdd, logic="gates", bank=BANK, noise_sigma=sigma)
+    # The check is read from the transient's own operating point, the state that the .ac deck
+    # solves first.
     control = f"""
 option numdgt=9
 save v(tankp) v(tankn) vsup#branch v(code3) v(code2) v(code1) v(code0) v(done) v(fail) {CHECK}

@@ -22,7 +22,7 @@ XBUF TANKP TANKN OUTP OUTN IBIAS VDD VSS yerva_buffer
 XDRV L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L_B1 L_B2 L_CLKEN CLK DECIDE
 + TAILON D0 D1 D2 D3 B0 B1 B2 CLKC L_DECIDE VDD VSS yerva_drivers
 XCAL CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L_B1 L_B2 L_CLKEN
-+ CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS yerva_cal_cosim
++ CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS yerva_cal_logic
 
 * WIRE ESTIMATES
 * Tank routing reaches the coil pads, bank, detector and buffer. Replaced by extraction once drawn.

@@ -121,6 +121,10 @@ and none eases a limit.
   headroom for the tail sinks.
 - The tail base is 1.5 mA a side with a 100 uA unit (full scale 3.0 mA), not 1.2 mA. Both sides
   draw up to 5.8 mA at full scale, above the 5 mA core budget but inside the 12 mA supply row.
+- The logic acts in the whole-circuit run as its synthesised gates, simulated as XSPICE
+  primitives, not as the RTL in d_cosim, because d_cosim lost output events when ngspice backed up
+  its time step (``doc/failures.rst``). The RTL is what the Icarus testbench runs, and the gates
+  are synthesised from it at every build.
 - The Nyquist loop takes its voltages from the IP's own ground. Taken from the bench's ground,
   the opened IP (tank pins held) rang on the package inductance in the common mode and was itself
   unstable, which the count cannot allow. T grows at high frequency, so the contour is closed

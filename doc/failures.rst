@@ -52,13 +52,20 @@ which is the whole 75 ns dwell at a code. The comparator then saw the amplitude 
 that the code does not hold. The tail DAC now mirrors a local 100 uA diode with 3.2 pF of
 decoupling, which recovers about ten times faster.
 
-One-clock low on EN restarts the search
----------------------------------------
+Lost CODE[3] in the whole-circuit run
+-------------------------------------
 
-In one ss_hot whole-circuit run the logic saw EN low for one clock at 763 ns. It dropped the tail
-for a cycle and restarted the search from code 0, and the run settled at code 7 with 164 mV. The
-bench drives EN from a steady source through 1 kohm, and a rerun of the same deck with a shorter
-stop time did not repeat it, so we take it for an artefact of the d_cosim interface rather than
-of the circuit. The logic now needs EN low on two clocks running before it stops or restarts,
-which also filters a real glitch on the pin. `tb/yerva_cal_tb.sv` holds a one-clock low on EN
-after DONE and checks that nothing moves.
+In several whole-circuit runs (ss_hot nominal, and four of five tt mismatch samples) the code on
+the pins and at the DAC went from 7 to 0 where the logic stepped to 8, and the search then went on
+with bit 3 stuck low. The same step worked in the short logic deck (`benches/cal_smoke.sp` with a
+late trip). The bit was lost between the d_cosim instance and its output bridges, which we take
+to be an output event dropped when ngspice backed up its time step after a large analog
+transient, because the Icarus process cannot back up with it. The whole-circuit run now
+simulates the synthesised logic (Yosys, mapped to simple gates and registers) as XSPICE gate
+primitives, which back up with the analog solver. `rtl/gates.py` writes that netlist at build
+time, and the RTL itself is still what Icarus runs in `tb/yerva_cal_tb.sv`.
+
+At first we read the ss_hot run as a restart caused by a one-clock low on EN, and the logic was
+changed to need EN low on two clocks running before it stops or restarts. That reading was wrong,
+but the filter is kept, because it also rejects a real glitch on the pin, and the testbench holds
+a one-clock low on EN after DONE and checks that nothing moves.

@@ -41,7 +41,7 @@ def reference_levels(vdd):
 
 
 def static_logic(tail_on, code, bank):
-    """Stand-in for yerva_cal_cosim holding the drivers' inputs at fixed levels.
+    """Stand-in for yerva_cal_logic holding the drivers' inputs at fixed levels.
 
     It holds no kit device, so the kit's mismatch draws keep the order of the transient deck.
     """
@@ -50,7 +50,7 @@ def static_logic(tail_on, code, bank):
     bits["TAILON"] = 1 if tail_on else 0
     bits["CLKEN"] = 0
     lines = [
-        ".subckt yerva_cal_cosim CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3",
+        ".subckt yerva_cal_logic CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3",
         "+ L_B0 L_B1 L_B2 L_CLKEN CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS",
     ]
     for name, value in bits.items():
@@ -58,12 +58,12 @@ def static_logic(tail_on, code, bank):
         lines.append(f"R{name} S{name} L_{name} 200")
     for name in ("CODE3", "CODE2", "CODE1", "CODE0", "DONE", "FAIL"):
         lines.append(f"R{name} {name} VSS 1meg")
-    lines.append(".ends yerva_cal_cosim")
+    lines.append(".ends yerva_cal_logic")
     return "\n".join(lines)
 
 
 def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0):
-    """The IP with its coil, package, mixer load and sources. logic is 'cosim' or 'static'."""
+    """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'."""
     refp, refn = reference_levels(vdd)
     parts = [
         f".include {ROOT}/benches/models/coil.spice",
@@ -71,10 +71,11 @@ def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched
         f".include {ROOT}/benches/models/mixer_lo.spice",
         f".include {ROOT}/cells/yerva_vco.spice",
     ]
-    if logic == "cosim":
-        # The model card names the compiled RTL under $ROOT, which ngspice itself never expands.
-        cosim = (ROOT / "cells" / "yerva_cal_cosim.spice").read_text()
-        parts.append(cosim.replace("$ROOT", str(ROOT)))
+    if logic == "gates":
+        logic_netlist = ROOT / "build" / "rtl" / "yerva_cal_logic.spice"
+        if not logic_netlist.exists():
+            raise SimulationError(f"{logic_netlist} is missing; run make rtl")
+        parts.append(f".include {logic_netlist}")
     else:
         parts.append(static_logic(tail_on, code, latched_bank))
 
@@ -106,7 +107,7 @@ VRN vsup refn_s {vdd - refn:.4f}
 RRN refn_s refn 1k
 """)
 
-    if logic == "cosim":
+    if logic == "gates":
         half = CLOCK_PERIOD / 2
         parts.append(f"""* CLOCK AND CONTROL
 VCLK clk_s 0 PULSE(0 {{vdd}} {half:g} 200p 200p {half - 200e-12:g} {CLOCK_PERIOD:g})

@@ -51,8 +51,9 @@ The other corners are not closed yet. See `signoff/pending` for the figures that
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
-| ngspice 45 | simulation, with d_cosim running the calibration logic in Icarus |
-| Icarus Verilog 13 | the RTL in d_cosim and the RTL testbench |
+| ngspice 45 | simulation, with the synthesised calibration logic as XSPICE gates |
+| Icarus Verilog 13 | the RTL testbench |
+| Yosys with read_slang | synthesis of the calibration logic for the whole-circuit run |
 | Python 3.11, numpy, pytest | benches, measurements and tests |
 
 The kit is sky130A under `$PDK_ROOT`. `.ci/run` checks for these tools and installs the Python
@@ -92,7 +93,7 @@ make test    # what CI runs: RTL build, pytest, the RTL testbench and signoff ru
 | `yerva_comparator` | preamplifier with two input pairs, StrongARM latch, SR latch |
 | `yerva_buffer` | source followers to OUTP and OUTN |
 | `yerva_drivers` | inverters between the logic and the analog, and the comparator clock gate |
-| `yerva_cal_cosim` | the bridges and d_cosim instance of `rtl/yerva_cal.sv` |
+| `yerva_cal_logic` | bridges and the gates of `rtl/yerva_cal.sv`, written at build time by `rtl/gates.py` into `build/rtl/` |
 | `yerva_vco` | top level, bias reference, wire estimates and supply decap |
 
 ## CI budget
