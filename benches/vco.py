@@ -92,6 +92,7 @@ def main():
     print(f"done = {done}")
     print(f"fail = {fail}")
     print(f"amplitude_mv = {amplitude * 1e3:.2f}")
+    # 99 us stands for an amplitude that never settles in the band, so the row fails there.
     print(f"settle_us = {settle * 1e6 if math.isfinite(settle) else 99:.4f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_mhz = {spur_frequency / 1e6 if math.isfinite(spur_frequency) else 0:.1f}")

@@ -69,3 +69,17 @@ At first we read the ss_hot run as a restart caused by a one-clock low on EN, an
 changed to need EN low on two clocks running before it stops or restarts. That reading was wrong,
 but the filter is kept, because it also rejects a real glitch on the pin, and the testbench holds
 a one-clock low on EN after DONE and checks that nothing moves.
+
+Calibration runs out of code at ss_hot (attempt 1 on the ss_hot rows)
+---------------------------------------------------------------------
+
+At ss_hot (ss, 1.62 V, 125 °C) the search reaches code 15 without a trip, asserts FAIL and holds
+307.9 to 364.8 mV with a margin of 1.278 to 1.374 over the five samples
+(`signoff sim signoff/yerva.toml vco --corner ss_hot --samples 5`). The core alone shows the
+cause (`describing` at ss_hot): the pair runs at gm/Id of 14 to 15 there, in moderate inversion,
+and codes 0 to 4 do not start. The trip current spans about 1.9 to 1 from ff_cold to ss_hot,
+while the DAC spans 2 to 1 and the trip should land between codes 3 and 12. This attempt raised
+the tail base from 1.2 to 1.5 mA and the divider ratio n from 1.26 to about 1.4, which closed tt,
+ss_cold and ff_cold but not ss_hot. The rows `startup_margin`, `amplitude` and `startup_time`
+stay open at ss_hot. Next, a wider pair (deeper in weak inversion at 125 °C) and a base that
+tracks temperature are to be tried.

@@ -29,22 +29,35 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
 ## Results
 
 Figures are from the schematic with junction areas and estimated wire loads; the core is not drawn
-yet. Each names the command and corner that made it. The last `signoff run` and its verdict are
-in the CI log; `signoff/pending` lists every row and part that is not met or not built, with its
-reason.
+yet. Each range is over the five fixed-seed mismatch samples that sign-off runs at that corner,
+made by `signoff sim signoff/yerva.toml vco --corner CORNER --samples 5`. `signoff/pending`
+lists every row and part that is not met or not built, with its reason.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| amplitude | 340 to 460 mV | 358.6 mV | `make vco`, tt, nominal |
-| startup_time | at most 1.5 us | 0.364 us | `make vco`, tt, nominal |
-| purity | at most -40 dBc | -76.5 dBc | `make vco`, tt, nominal |
-| main_band_typical | 2.400 to 2.483 GHz | 2.4554 GHz | `make vco`, tt, nominal |
-| supply_current | at most 12 mA | 6.42 mA | `make vco`, tt, nominal |
-| startup_margin | at least 1.5 | 1.588 (code 6) | `make vco`, tt, nominal |
-| fullscale_single_pair | exactly 1 | 1 | `make nyquist`, tt |
-| tuning_coverage | at most 41.5 MHz | 7.65 MHz (bank 4 at 2.4491 GHz) | `make tune`, tt |
+| Row | Limit | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| amplitude | 340 to 460 mV | 398.9 to 402.8 mV | 369.2 to 393.3 mV | 400.4 to 429.7 mV |
+| startup_time | at most 1.5 us | 0.51 to 0.66 us | 0.74 to 0.89 us | 0.14 to 0.29 us |
+| purity | at most -40 dBc | -76.8 dBc | -78.1 dBc | -74.2 dBc |
+| main_band_typical | 2.400 to 2.483 GHz | 2.4135 to 2.4350 GHz | | |
+| main_single_mode | 2.25 to 2.65 GHz | as above | 2.298 to 2.321 GHz | 2.578 to 2.602 GHz |
+| supply_current | at most 12 mA | 6.83 to 7.05 mA | | |
+| startup_margin | at least 1.5 | 1.648 to 1.666 | 1.748 to 1.803 | 2.019 to 2.092 |
+| calibrated code | | 8 to 10 | 11 to 13 | 4 to 6 |
 
-The other corners are not closed yet. See `signoff/pending` for the figures that miss.
+At ss_hot (1.62 V, 125 °C) the calibration runs to code 15 and asserts FAIL, and the margin at
+that code is 1.344 (nominal sample, `--samples 0`), so `startup_margin` is open there. The pair
+sits in moderate inversion at that corner, where it compresses too little (see
+`doc/design_review.rst`, R3).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| fullscale_single_pair (`nyquist`) | exactly 1 | 1 | 1 | 1 | 1 |
+| common-mode pairs at any code (`nyquist`) | 0 | 0 | 0 | 0 | 0 |
+| tuning_coverage (`tune`), best offset | at most 41.5 MHz | 3.1 MHz | 15.0 MHz | 22.3 MHz | 26.3 MHz |
+
+The Nyquist and tuning figures are from `signoff sim signoff/yerva.toml nyquist|tune --corner
+CORNER` on the schematic. The specification asks for them on the extracted core, which is not
+drawn yet.
 
 ## Tools
 
