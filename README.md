@@ -120,11 +120,12 @@ machine; other corners take up to about 1.5 times as long.
 | tune | 4 | 0.6 min | 2.5 min |
 | nyquist | 4 | 0.3 min | 1.2 min |
 | describing | 4 | 0.9 min | 3.5 min |
-| trip | 4 corners x 5 samples = 20 | 0.6 min | 12 min |
+| trip | 4 corners and 5 samples at tt | 0.6 min | 5 min |
 | buffer | 4 | 0.1 min | 0.4 min |
 
-That is 20 whole-circuit runs and about 90 CPU minutes, so about 12 minutes of wall time on
-8 cores and 45 minutes on 2. No planted fault is run yet.
+That is 20 whole-circuit runs and about 90 CPU minutes. A whole `.ci/run` from a clean clone
+took 572 s of wall time on 8 cores, of which `signoff run` took 567 s; on 2 cores it should take
+about four times as long. No planted fault is run yet.
 
 ## Documents
 
