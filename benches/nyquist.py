@@ -9,43 +9,95 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from yerva import fixture, loop
 
 BANK = 4
+CODES = range(16)
 SWEEP = "dec 300 10meg 1000t"     # dense at the carrier, and far past it so that T reaches its asymptote
+ROUNDS = 3                        # grid refinements for codes whose pair lies close to the jw axis
+
+# Each round puts 200 points into every interval where the phase of det(I - T) steps, so three
+# rounds resolve a pair within about 1e-9 of the carrier from the axis. A code closer than that
+# sits at its start threshold, has no count, and fails the bench.
+
+
+def count(tank, opened_decay):
+    gain, differential, common = loop.loop_gain(tank.admittance_ip, tank.impedance_coil)
+    determinants = {"rhp": loop.determinant(gain), "dm": loop.determinant(differential),
+                    "cm": loop.determinant(common)}
+    pairs, intervals, undecided = {}, set(), None
+    for name, determinant in determinants.items():
+        intervals.update(loop.coarse_intervals(tank.freq, determinant))
+        try:
+            pairs[name] = loop.natural_pairs(tank.freq, determinant, opened_decay)
+        except loop.Undecided as error:
+            undecided = error
+    return pairs, sorted(intervals), undecided
+
+
+def sweeps(code, round_, intervals):
+    tag = f"code{code}_r{round_}"
+    return [(SWEEP, tag)] + [(loop.refined_sweep(low, high), f"{tag}_{k}")
+                             for k, (low, high) in enumerate(intervals)]
 
 
 def main():
     env = fixture.corner()
     vdd = env["vdd"]
-    runs = [(code, BANK, SWEEP, f"code{code}") for code in range(16)]
-    fixture.run(env["dir"], "nyquist", loop.static_deck(env, vdd, runs))
+    folder = env["dir"]
 
-    common_most = 0
-    undecided = []
-    for code in range(16):
-        freq, admittance_ip, impedance_coil = loop.matrices(env["dir"], f"code{code}")
-        gain, differential, common = loop.loop_gain(admittance_ip, impedance_coil)
-        index = loop.resonance(freq, admittance_ip, impedance_coil)
-        margin = loop.margin(admittance_ip[index], impedance_coil[index])
+    # BASE GRID AND HELD KICKS
+    plan = {code: sweeps(code, 0, []) for code in CODES}
+    runs = [(code, BANK, plan[code], f"held{code}") for code in CODES]
+    fixture.run(folder, "nyquist", loop.static_deck(env, vdd, runs))
+    opened = {code: loop.held_decay(folder, f"held{code}") for code in CODES}
+
+    # COUNT, REFINING UNDECIDED CODES
+    # Every refinement reruns the base grid beside the new points, so that one code's merged
+    # grid comes from one operating point.
+    results, undecided, refined, rerun = {}, {}, {}, set()
+    pending = list(CODES)
+    for round_ in range(ROUNDS + 1):
+        if round_ > 0:
+            runs = [(code, BANK, plan[code], None) for code in pending]
+            fixture.run(folder, f"refine{round_}", loop.static_deck(env, vdd, runs))
+            rerun.update(pending)
+        still = []
+        for code in pending:
+            tank = loop.matrices(folder, [tag for _, tag in plan[code]])
+            pairs, intervals, error = count(tank, opened[code])
+            results[code] = (tank, pairs)
+            if error is None:
+                undecided.pop(code, None)
+                continue
+            undecided[code] = error
+            known = refined.setdefault(code, [])
+            added = [interval for interval in intervals if interval not in known]
+            if added:
+                refined[code] += added
+                plan[code] = sweeps(code, round_ + 1, refined[code])
+                still.append(code)
+        pending = still
+        if not pending:
+            break
+
+    # FIGURES
+    for code in CODES:
+        tank, pairs = results[code]
+        frequency, margin = loop.resonance(tank)
         print(f"gm_margin_code{code} = {margin:.3f}")
-        print(f"resonance_ghz_code{code} = {freq[index] / 1e9:.4f}")
-        try:
-            pairs = loop.natural_pairs(freq, loop.determinant(gain))
-            differential_pairs = loop.natural_pairs(freq, loop.determinant(differential))
-            common_pairs = loop.natural_pairs(freq, loop.determinant(common))
-        except ValueError as error:
-            # A code at the start threshold has its pair on the jw axis, where no count holds.
-            if code == 15:
-                raise
-            print(f"code {code} undecided: {error}", file=sys.stderr)
-            undecided.append(code)
+        print(f"resonance_ghz_code{code} = {frequency / 1e9:.4f}")
+        print(f"held_decay_code{code} = {opened[code]:.4f}")
+        if code in undecided:
+            print(f"code {code} undecided after {ROUNDS} refinements: {undecided[code]}", file=sys.stderr)
             continue
-        common_most = max(common_most, common_pairs)
-        print(f"rhp_pairs_code{code} = {pairs}")
-        print(f"dm_pairs_code{code} = {differential_pairs}")
-        print(f"cm_pairs_code{code} = {common_pairs}")
-        if code == 15:
-            print(f"rhp_pairs_fullscale = {pairs}")
-    print(f"cm_pairs_max = {common_most}")
+        print(f"rhp_pairs_code{code} = {pairs['rhp']}")
+        print(f"dm_pairs_code{code} = {pairs['dm']}")
+        print(f"cm_pairs_code{code} = {pairs['cm']}")
+    print(f"held_decay_max = {max(opened.values()):.4f}")
+    print(f"refined_codes = {len(rerun)}")
     print(f"undecided_codes = {len(undecided)}")
+    if undecided:
+        raise ValueError(f"codes {sorted(undecided)} have no Nyquist count")
+    print(f"rhp_pairs_fullscale = {results[15][1]['rhp']}")
+    print(f"cm_pairs_max = {max(pairs['cm'] for _, pairs in results.values())}")
 
 
 if __name__ == "__main__":

@@ -81,7 +81,7 @@ def main():
     common_ac = common[window] - np.mean(common[window])
     cm_amplitude = (np.max(common_ac) - np.min(common_ac)) / 2
 
-    margin, check_ac = loop.margin_at(env, vdd, code, BANK, carrier)
+    margin, net_margin, check_ac = loop.margin_at(env, vdd, code, BANK, carrier)
     # A different mismatch draw moves VG by millivolts. The decks differ only in what drives the
     # logic side, which moves the operating point by microvolts at 125 C, hence 50 uV.
     if not math.isclose(check_ac, check_tran, rel_tol=0, abs_tol=50e-6):
@@ -100,6 +100,7 @@ def main():
     print(f"idd_ma = {idd * 1e3:.3f}")
     print(f"cm_amplitude_mv = {cm_amplitude * 1e3:.3f}")
     print(f"gm_margin = {margin:.3f}")
+    print(f"net_margin = {net_margin:.3f}")
 
 
 if __name__ == "__main__":

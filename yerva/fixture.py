@@ -11,6 +11,9 @@ RESET_RELEASE = 20e-9
 ENABLE_TIME = 100e-9
 IMBALANCE = 1e-3                 # differential tank offset held at the enable edge
 COIL_DC_OHMS = 2 * 3.519         # both series halves of benches/models/coil.spice
+COMMON_CAPACITANCE = 1.7e-12     # each tank node to VSS in the common mode
+KICK_EDGE = 10e-12
+KICK_WIDTH = 10e-12
 NOISE_STEP = 100e-12             # each step is a breakpoint, so never finer
 NOISE_DELAY = 37e-12             # keeps the noise breakpoints off the clock edges
 
@@ -40,6 +43,29 @@ def reference_levels(vdd):
     return refn + 0.113, refn
 
 
+def sense_copy(folder, source=ROOT / "cells" / "yerva_vco.spice"):
+    """Copy of yerva_vco with XPAIR's tank pins through zero-volt sources VSENP and VSENN.
+
+    The copy is written into the run folder and never replaces the cell. It adds no kit device,
+    so the mismatch draws keep the order of the cell's own deck.
+    """
+    lines = source.read_text().splitlines()
+    pair = [k for k, line in enumerate(lines) if line.split()[:1] == ["XPAIR"]]
+    if len(pair) != 1 or lines[pair[0]].split()[1:3] != ["TANKP", "TANKN"]:
+        raise SimulationError(f"{source}: no single XPAIR line with TANKP and TANKN as its first pins")
+    fields = lines[pair[0]].split()
+    fields[1:3] = ["TANKP_CORE", "TANKN_CORE"]
+    lines[pair[0]:pair[0] + 1] = [
+        " ".join(fields),
+        "VSENP TANKP TANKP_CORE 0",
+        "VSENN TANKN TANKN_CORE 0",
+    ]
+    copy = folder / "yerva_vco_sense.spice"
+    copy.write_text("* Bench copy of cells/yerva_vco.spice with the core's tank current sensed\n"
+                    + "\n".join(lines) + "\n")
+    return copy
+
+
 def static_logic(tail_on, code, bank):
     """Stand-in for yerva_cal_logic holding the drivers' inputs at fixed levels.
 
@@ -62,14 +88,19 @@ def static_logic(tail_on, code, bank):
     return "\n".join(lines)
 
 
-def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0):
-    """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'."""
+def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0,
+          vco=None, imbalance=IMBALANCE, common_kick=0.0):
+    """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'.
+
+    vco replaces cells/yerva_vco.spice (the sense copy). common_kick is a common-mode step of the
+    tank in volts, given as charge at the start of the transient.
+    """
     refp, refn = reference_levels(vdd)
     parts = [
         f".include {ROOT}/benches/models/coil.spice",
         f".include {ROOT}/benches/models/package.spice",
         f".include {ROOT}/benches/models/mixer_lo.spice",
-        f".include {ROOT}/cells/yerva_vco.spice",
+        f".include {vco or ROOT / 'cells' / 'yerva_vco.spice'}",
     ]
     if logic == "gates":
         logic_netlist = ROOT / "build" / "rtl" / "yerva_cal_logic.spice"
@@ -130,10 +161,21 @@ REN en_s en 1k
         level = "{vdd}" if (bank >> k) & 1 else "0"
         parts.append(f"VBK{k} bank{k}_s 0 {level}\nRBK{k} bank{k}_s bank{k} 1k")
 
-    parts.append(f"""
-* START-UP CONDITIONS
-* A DC current through the coil's series loss holds the tank 1 mV off balance at the enable edge.
-IIMB tankp tankn DC {IMBALANCE / COIL_DC_OHMS:.6g}
+    parts.append("\n* START-UP CONDITIONS")
+    if imbalance:
+        parts.append(f"""* A DC current through the coil's series loss holds the tank 1 mV off balance at the enable edge.
+IIMB tankp tankn DC {imbalance / COIL_DC_OHMS:.6g}
+""")
+    if common_kick:
+        # Charge for the kick on each side's common-mode capacitance, about 1.7 pF from the mode
+        # near 2.7 GHz on a 2 nH half. It arrives in 30 ps, well inside a quarter period, so the
+        # coil and package start with no current.
+        charge = common_kick * COMMON_CAPACITANCE
+        current = charge / (KICK_WIDTH + KICK_EDGE)
+        pulse = f"PULSE(0 {current:.6g} 0 {KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} 1)"
+        parts.append(f"""* Equal charge onto both tank nodes at the start.
+IKP vss tankp DC 0 {pulse}
+IKN vss tankn DC 0 {pulse}
 """)
     if noise_sigma > 0:
         parts.append(f"""* Seeded tank noise at the level of the coil's own noise, one source a side, so both the
