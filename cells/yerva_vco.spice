@@ -3,7 +3,7 @@
 
 * BIAS REFERENCE
 * Every mirror in the IP copies this 4 um, L = 1 um diode, so one 4 um finger carries IBIAS.
-XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=0.58 ps=9.74
 XCNB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30      ; holds NB against the tail switches' kicks
 
 * CORE
