@@ -7,11 +7,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from yerva import fixture, measure
+from yerva import fixture, loop, measure
 
-CARRIER = 2.44e9
-PERIOD = 1.0 / CARRIER
 BANK = 4
+SEARCH = "lin 201 2.0g 3.0g"      # resonance search of the loaded tank, 5 MHz a point
+SEARCH_CODE = 8
 CODES = (0, 2, 4, 6, 8, 10, 12, 15)
 AMPLITUDES_MV = (100, 200, 300, 340, 400, 460, 550)   # differential peak
 SETTLE_PERIODS = 15                                   # 6.1 ns
@@ -22,12 +22,13 @@ HOLD = {"nb": 10, "xpair.vg": 100, "xpair.gp": 200, "xpair.gn": 200}   # node: s
 START_MARGIN = 1.5
 CALIBRATED_MV = 340
 VECTORS = ["vpos", "vneg", "ipos", "ineg"]
-PORTS = {"core": ("tankp", "tankn", "vtp", "vtn"), "coil": ("coilp", "coiln", "vcp", "vcn")}
+# The sense sources carry the pair's current in on their positive branch, the drives out of it.
+PORTS = {"pair": ("tankp", "tankn", "vsenp", "vsenn", 1.0)}
 
 
 # DECK
 
-def body(vdd):
+def body(vdd, carrier):
     bank = "\n".join(f"VB{k} sb{k} 0 {vdd if (BANK >> k) & 1 else 0}\nRB{k} sb{k} b{k} 200"
                      for k in range(3))
     bits = "\n".join(f"VD{k} sd{k} 0 0\nRD{k} sd{k} d{k} 200" for k in range(4))
@@ -43,11 +44,14 @@ def body(vdd):
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IIB vdd nb 10u
-XMREF nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREF nb nb 0 0 sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XCNB nb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30    ; NB decoupling of the top level
 
 * CORE
-XPAIR tankp tankn sp sn nb vdd 0 yerva_colpitts
+* The pair's tank current is sensed apart from the bank's.
+VSENP tankp pairp 0
+VSENN tankn pairn 0
+XPAIR pairp pairn sp sn nb vdd 0 yerva_colpitts
 XTAIL sp sn nb tailon d0 d1 d2 d3 vdd 0 yerva_tail_dac
 XBANK tankp tankn b0 b1 b2 vdd 0 yerva_cap_bank
 CWSP sp 0 10f    ; wire estimate
@@ -61,14 +65,8 @@ RTAILON stailon tailon 200
 
 * TANK DRIVE
 * Antiphase sines around VDD. The .ac stimulus is a unit differential voltage.
-VTP tankp 0 DC {vdd} AC 0.5 SIN({vdd} 0 {CARRIER:g} 0 0 0)
-VTN tankn 0 DC {vdd} AC 0.5 180 SIN({vdd} 0 {CARRIER:g} 0 0 0)
-
-* COIL
-* Driven on its own for its loss only, centre tap at VDD as in the IP.
-XL coilp coiln vdd 0 yerva_coil
-VCP coilp 0 DC {vdd} AC 0.5
-VCN coiln 0 DC {vdd} AC 0.5 180
+VTP tankp 0 DC {vdd} AC 0.5 SIN({vdd} 0 {carrier:g} 0 0 0)
+VTN tankn 0 DC {vdd} AC 0.5 180 SIN({vdd} 0 {carrier:g} 0 0 0)
 
 * SETTLING HOLD
 * NB, VG and the pair's gates sit behind tens of kilohms and need about 300 ns to settle once the
@@ -85,85 +83,100 @@ def code_levels(code, vdd):
     return [f"alter vd{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
 
 
-def drive(amplitude, vdd):
+def drive(amplitude, vdd, carrier):
     half = amplitude / 2.0
-    return [f"alter @vtp[sin] = [ {vdd} {half:g} {CARRIER:g} 0 0 0 ]",
-            f"alter @vtn[sin] = [ {vdd} {-half:g} {CARRIER:g} 0 0 0 ]"]
+    return [f"alter @vtp[sin] = [ {vdd} {half:g} {carrier:g} 0 0 0 ]",
+            f"alter @vtn[sin] = [ {vdd} {-half:g} {carrier:g} 0 0 0 ]"]
 
 
 def probe(port, name):
-    plus, minus, source_plus, source_minus = PORTS[port]
+    plus, minus, source_plus, source_minus, _ = PORTS[port]
     return [f"let vpos = v({plus})", f"let vneg = v({minus})",
             f"let ipos = {source_plus}#branch", f"let ineg = {source_minus}#branch",
             f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
 
 
-def control(vdd):
-    step = PERIOD / STEPS_PER_PERIOD
-    start = SETTLE_PERIODS * PERIOD - 2 * step    # the first stored point can land up to a step late
-    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * PERIOD
+def control(vdd, carrier):
+    period = 1.0 / carrier
+    step = period / STEPS_PER_PERIOD
+    start = SETTLE_PERIODS * period - 2 * step    # the first stored point can land up to a step late
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     # read_wrdata wants two rows, and ngspice 45 gives a single point for lin 2, so the sweep has three
-    sweep = f"ac lin 3 {CARRIER:g} {CARRIER * 1.0002:g}"
+    sweep = f"ac lin 3 {carrier:.9g} {carrier * 1.0002:.9g}"
     lines = [
         "set wr_singlescale",
         "set wr_vecnames",
-        "save tankp tankn vtp#branch vtn#branch coilp coiln vcp#branch vcn#branch " + " ".join(HOLD),
+        "save tankp tankn vsenp#branch vsenn#branch " + " ".join(HOLD),
         "",
         "op",
     ]
     for k, node in enumerate(HOLD):
         lines += [f"let held{k} = v({node})", f'echo "held {node} $&held{k}"']
-    lines += [
-        "destroy all",
-        "",
-        sweep,
-        *probe("coil", "coil_ac"),
-    ]
+    lines += ["destroy all"]
     for code in CODES:
-        lines += ["", *code_levels(code, vdd), sweep, *probe("core", f"code{code}_ac")]
+        lines += ["", *code_levels(code, vdd), sweep, *probe("pair", f"code{code}_ac")]
         for amplitude in AMPLITUDES_MV:
-            lines += [*drive(amplitude * 1e-3, vdd),
+            lines += [*drive(amplitude * 1e-3, vdd, carrier),
                       f"tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}",
-                      *probe("core", f"code{code}_a{amplitude}")]
+                      *probe("pair", f"code{code}_a{amplitude}")]
     return "\n".join(lines)
 
 
 # EXTRACTION
 
-def differential(v_plus, v_minus, i_plus, i_minus):
-    """Differential voltage and port current into the circuit.
+def differential(v_plus, v_minus, i_plus, i_minus, sense=1.0):
+    """Differential voltage and port current into the pair.
 
-    A source's branch current flows into the circuit as its negative. The port current
-    (Ip - In) / 2 pairs with Vp - Vn so that their product is the differential power.
+    sense is +1 where the branch current flows into the pair and -1 where it flows out. The port
+    current (Ip - In) / 2 pairs with Vp - Vn so that their product is the differential power.
     """
-    return v_plus - v_minus, -(i_plus - i_minus) / 2.0
+    return v_plus - v_minus, sense * (i_plus - i_minus) / 2.0
 
 
-def ac_admittance(path):
+def ac_admittance(path, carrier):
     freq, vectors = measure.read_wrdata(path, VECTORS)
-    if abs(freq[0] / CARRIER - 1) > 1e-6:
+    if abs(freq[0] / carrier - 1) > 1e-6:
         raise ValueError(f"{path}: first point is at {freq[0]:.6g} Hz, not the carrier")
-    voltage, current = differential(*(vectors[name][0] for name in VECTORS))
+    voltage, current = differential(*(vectors[name][0] for name in VECTORS), PORTS["pair"][4])
     return current / voltage
 
 
-def fundamental(t, x, t0, t1):
+def fundamental(t, x, t0, t1, carrier):
     """Fourier coefficient at the carrier over [t0, t1], linear between samples."""
     inside = (t > t0) & (t < t1)
     grid = np.concatenate(([t0], t[inside], [t1]))
     values = np.interp(grid, t, x)
-    return 2.0 / (t1 - t0) * np.trapezoid(values * np.exp(-2j * np.pi * CARRIER * grid), grid)
+    return 2.0 / (t1 - t0) * np.trapezoid(values * np.exp(-2j * np.pi * carrier * grid), grid)
 
 
-def tran_admittance(path):
+def tran_admittance(path, carrier):
+    period = 1.0 / carrier
     t, vectors = measure.read_wrdata(path, VECTORS)
-    t0 = SETTLE_PERIODS * PERIOD
-    t1 = (SETTLE_PERIODS + MEASURE_PERIODS) * PERIOD
-    measure.require_span(t, t1, 0.01 * PERIOD)
-    if t[0] > t0 + 0.01 * PERIOD:
+    t0 = SETTLE_PERIODS * period
+    t1 = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    measure.require_span(t, t1, 0.01 * period)
+    if t[0] > t0 + 0.01 * period:
         raise ValueError(f"{path}: record starts at {t[0]:.6g} s, after {t0:.6g} s")
-    voltage, current = differential(*(vectors[name] for name in VECTORS))
-    return fundamental(t, current, t0, t1) / fundamental(t, voltage, t0, t1)
+    voltage, current = differential(*(vectors[name] for name in VECTORS), PORTS["pair"][4])
+    return (fundamental(t, current, t0, t1, carrier)
+            / fundamental(t, voltage, t0, t1, carrier))
+
+
+def loaded_tank(env, vdd):
+    """Carrier of the loaded tank at bank 4, and the coil's and the loads' conductance there.
+
+    The whole IP with static logic is swept in .ac. The loads are everything on the tank nodes
+    but the pair: bank, detector, buffer with its mixer load, and wiring.
+    """
+    text = loop.static_deck(env, vdd, [(SEARCH_CODE, BANK, [(SEARCH, "carrier")], None)])
+    fixture.run(env["dir"], "carrier", text)
+    tank = loop.matrices(env["dir"], "carrier")
+    carrier, _ = loop.resonance(tank)
+    # loop.mode takes the normalised differential vector, which gives twice the admittance of the
+    # differential port (Ip - In) / 2 against Vp - Vn that the drives here measure.
+    coil = loop.mode(np.linalg.inv(tank.impedance_coil), loop.DIFFERENTIAL).real / 2
+    loads = loop.mode(tank.admittance_ip - tank.admittance_core, loop.DIFFERENTIAL).real / 2
+    return carrier, float(np.interp(carrier, tank.freq, coil)), float(np.interp(carrier, tank.freq, loads))
 
 
 def check_hold(log, vdd):
@@ -186,65 +199,67 @@ def check_hold(log, vdd):
 # FIGURES
 
 def steady_amplitude(amplitudes, margins):
-    """Amplitude where the margin falls through 1, from the small-signal end."""
+    """Amplitude where the margin falls through 1, from the small-signal end (0 if it never starts)."""
     if margins[0] <= 1.0:
         return 0.0
     for k in range(1, len(margins)):
         if margins[k] < 1.0:
             low, high = margins[k - 1], margins[k]
             return amplitudes[k - 1] + (low - 1.0) / (low - high) * (amplitudes[k] - amplitudes[k - 1])
-    return float(amplitudes[-1])
+    raise fixture.SimulationError(f"the margin is still {margins[-1]:.3f} at {amplitudes[-1]} mV, "
+                                  "above the sweep")
 
 
-def amplitude_at_margin(codes, small_signal, steady, target):
-    """Steady amplitude at the first code, going up, whose small-signal margin reaches target."""
+def amplitude_at_margin(small_signal, steady, target):
+    """Steady amplitude, interpolated between codes, where the small-signal margin reaches target."""
     for k, margin in enumerate(small_signal):
         if margin < target:
             continue
         if k == 0:
-            print(f"code {codes[0]} already has a margin of {margin:.3f}, its amplitude is a bound",
-                  file=sys.stderr)
-            return steady[0]
+            raise fixture.SimulationError(f"the lowest code already has a margin of {margin:.3f}")
         fraction = (target - small_signal[k - 1]) / (margin - small_signal[k - 1])
         return steady[k - 1] + fraction * (steady[k] - steady[k - 1])
-    print(f"no code reaches a margin of {target}", file=sys.stderr)
-    return float(AMPLITUDES_MV[-1])
+    raise fixture.SimulationError(f"no code reaches a margin of {target}")
 
 
 def margin_at_amplitude(small_signal, steady, target):
-    """Small-signal margin, interpolated between codes, at a steady amplitude of target mV (0 if none)."""
+    """Small-signal margin, interpolated between codes, at a steady amplitude of target mV."""
     for k, amplitude in enumerate(steady):
         if amplitude < target:
             continue
         if k == 0:
-            return small_signal[0]
+            raise fixture.SimulationError(f"the lowest code already swings {amplitude:.0f} mV")
         fraction = (target - steady[k - 1]) / (amplitude - steady[k - 1])
         return small_signal[k - 1] + fraction * (small_signal[k] - small_signal[k - 1])
-    return 0.0
+    raise fixture.SimulationError(f"no code reaches {target} mV")
 
 
 def main():
     env = fixture.corner()
     vdd = env["vdd"]
     folder = env["dir"]
-    log = fixture.run(folder, "describing",
-                      fixture.deck("yerva core describing function", body(vdd), control(vdd), vdd))
-    check_hold(log, vdd)
 
-    coil_conductance = ac_admittance(folder / "coil_ac.txt").real
-    if not coil_conductance > 0:
-        raise fixture.SimulationError(f"coil loss conductance {coil_conductance:.4g} S is not positive")
-    print(f"coil_r_diff_ohm = {1.0 / coil_conductance:.2f}")
+    carrier, coil, loads = loaded_tank(env, vdd)
+    if not (coil > 0 and loads >= 0):
+        raise fixture.SimulationError(f"loss conductances coil {coil:.4g} S and loads {loads:.4g} S")
+    loss = coil + loads
+    print(f"carrier_ghz = {carrier / 1e9:.4f}")
+    print(f"coil_r_diff_ohm = {1.0 / coil:.2f}")
+    print(f"loads_to_coil = {loads / coil:.4f}")
+
+    log = fixture.run(folder, "describing", fixture.deck("yerva core describing function",
+                                                         body(vdd, carrier), control(vdd, carrier), vdd))
+    check_hold(log, vdd)
 
     amplitudes = (0,) + AMPLITUDES_MV
     rows = []
     small_signal = []
     steady = []
     for code in CODES:
-        admittances = [ac_admittance(folder / f"code{code}_ac.txt")]
-        admittances += [tran_admittance(folder / f"code{code}_a{amplitude}.txt")
+        admittances = [ac_admittance(folder / f"code{code}_ac.txt", carrier)]
+        admittances += [tran_admittance(folder / f"code{code}_a{amplitude}.txt", carrier)
                         for amplitude in AMPLITUDES_MV]
-        margins = [-admittance.real / coil_conductance for admittance in admittances]
+        margins = [-admittance.real / loss for admittance in admittances]
         if not np.all(np.isfinite(margins)):
             raise fixture.SimulationError(f"code {code}: margin is not finite")
         for amplitude, margin in zip(amplitudes, margins):
@@ -254,17 +269,13 @@ def main():
         steady.append(steady_amplitude(amplitudes, margins))
         print(f"steady_mv_code{code} = {steady[-1]:.1f}")
 
-    print(f"amp_at_margin15_mv = {amplitude_at_margin(CODES, small_signal, steady, START_MARGIN):.1f}")
-    calibrated = [margin for margin, amplitude in zip(small_signal, steady) if amplitude >= CALIBRATED_MV]
-    if not calibrated:
-        print(f"no code reaches {CALIBRATED_MV} mV", file=sys.stderr)
-    print(f"margin_at_340_min = {min(calibrated, default=0.0):.4f}")
-    print(f"margin_at_340_interp = {margin_at_amplitude(small_signal, steady, CALIBRATED_MV):.4f}")
-
     with open(folder / "describing.csv", "w") as table:
         table.write("code,amplitude_mv,margin\n")
         for code, amplitude, margin in rows:
             table.write(f"{code},{amplitude},{margin:.6f}\n")
+
+    print(f"margin_at_340_interp = {margin_at_amplitude(small_signal, steady, CALIBRATED_MV):.4f}")
+    print(f"amp_at_margin15_mv = {amplitude_at_margin(small_signal, steady, START_MARGIN):.1f}")
 
 
 if __name__ == "__main__":

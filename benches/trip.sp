@@ -1,6 +1,6 @@
 Yerva amplitude detector and comparator trip bench
 
-.param amp=0.357 amp_step=0 dref=0.1130
+.param amp=0.370 amp_step=0 dref=0.1050
 .param fosc=2.44g t_step=100n
 
 * SUPPLY AND BIAS

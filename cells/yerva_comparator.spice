@@ -12,10 +12,10 @@ XBP2 CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 * resistor because the block has no bias pin. The static preamplifier also keeps the latch kickback off
 * the detector filters, which otherwise rectify it into a shift of several millivolts.
 XRT CT VSS VSS sky130_fd_pr__res_high_po w=1.41 l=54 mult=1                                            $ 12.5 kohm, about 40 uA at tt
-XM1 XP DET CT CT sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58           $ 64 um2 for 0.45 mV offset
-XM2 XQ REP CT CT sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58           $ matches XM1
-XM3 XQ REFPO CT CT sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58         $ matches XM1
-XM4 XP REFNO CT CT sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58         $ matches XM1
+XM1 XP DET CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6           $ 64 um2 for 0.45 mV offset
+XM2 XQ REP CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6           $ matches XM1
+XM3 XQ REFPO CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6         $ matches XM1
+XM4 XP REFNO CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6         $ matches XM1
 XRLP VDD XP VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 mult=1                                         $ 30 kohm, gain near 8 ahead of the latch
 XRLQ VDD XQ VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 mult=1                                         $ matches XRLP
 

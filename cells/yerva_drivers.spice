@@ -66,9 +66,9 @@ XCN3 CLKC CLKG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XCP3 CLKC CLKG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 2.5 times the nfet for equal edges
 
 * DECISION TO THE LOGIC
-XSN1 DECIDEB DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, bridge input only
+XSN1 DECIDEB DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, bridge input only
 XSP1 DECIDEB DECIDE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2.4 times the nfet for equal edges
-XSN2 L_DECIDE DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, bridge input only
+XSN2 L_DECIDE DECIDEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, bridge input only
 XSP2 L_DECIDE DECIDEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 2.4 times the nfet for equal edges
 
 * WIRE ESTIMATES

@@ -11,43 +11,43 @@ CWTP TANKP VSS 3f                                                   $ wire estim
 CWTN TANKN VSS 3f                                                   $ wire estimate
 
 * DETECTOR PAIR
-XMDP VDD GP SD SD sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit follower, wide and short for least offset per fF of gate
-XMDN VDD GN SD SD sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit follower
+XMDP VDD GP SD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit follower, wide and short for least offset per fF of gate
+XMDN VDD GN SD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit follower
 XCH SD VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=1                                     $ 0.2 pF hold, 10 mV of 2 f0 sawtooth
 
 * REPLICA AND REFERENCE FOLLOWERS
 * Each follower is eight detector units at 80 uA, twice the density of a detector device at rest. The
 * extra Vgs is PTAT and cancels the rectification loss from -40 to 125 C.
-XMR1 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR2 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR3 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR4 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR5 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR6 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR7 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMR8 VDD REFN SR SR sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
-XMP1 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP2 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP3 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP4 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP5 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP6 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP7 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMP8 VDD REFP SP SP sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
-XMN1 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN2 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN3 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN4 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN5 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN6 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN7 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
-XMN8 VDD REFN SN SN sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMR1 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR2 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR3 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR4 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR5 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR6 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR7 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMR8 VDD REFN SR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ replica unit
+XMP1 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP2 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP3 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP4 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP5 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP6 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP7 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMP8 VDD REFP SP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFP unit
+XMN1 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN2 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN3 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN4 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN5 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN6 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN7 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
+XMN8 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
 
 * SINKS
 XSD SD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA, 5 uA a device keeps the detector pair near weak inversion
-XSR SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=11.48    $ 80 uA, eight fingers for matching
-XSP SP NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=11.48    $ 80 uA
-XSN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=2.32 ps=11.48    $ 80 uA
+XSR SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA, six fingers for matching
+XSP SP NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
+XSN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
 
 * OUTPUT FILTERS
 XRFD SD DET VSS sky130_fd_pr__res_high_po w=0.69 l=9.48 mult=1           $ 5 kohm, settles within 25 ns with the detector's own 5 kohm

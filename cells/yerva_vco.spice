@@ -2,9 +2,17 @@
 + CODE3 CODE2 CODE1 CODE0 DONE FAIL
 
 * BIAS REFERENCE
-* Every mirror in the IP copies this 4 um, L = 1 um diode, so one 4 um finger carries IBIAS.
-XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=0.58 ps=9.74
-XCNB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30      ; holds NB against the tail switches' kicks
+* The core mirrors IBIAS from this 32 um, L = 8 um diode, whose area keeps the tail current sigma under 1%.
+* The detector and buffer mirror NB, a 4 um, L = 1 um diode fed with a copy of IBIAS, so one 4 um
+* finger of theirs carries 10 uA. They were sized at L = 1 um, where the long diode's threshold is
+* some 40 mV off.
+XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XCREF IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30      ; holds the core's bias against the tail switches' kicks
+XMBN NBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMBP NBP NBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBQ NB NBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CORE
 XPAIR TANKP TANKN SP SN IBIAS VDD VSS yerva_colpitts
@@ -12,11 +20,11 @@ XTAIL SP SN IBIAS TAILON D0 D1 D2 D3 VDD VSS yerva_tail_dac
 XBANK TANKP TANKN B0 B1 B2 VDD VSS yerva_cap_bank
 
 * AMPLITUDE LOOP
-XDET TANKP TANKN REFP REFN DET REP REFPO REFNO IBIAS VDD VSS yerva_peak_detector
+XDET TANKP TANKN REFP REFN DET REP REFPO REFNO NB VDD VSS yerva_peak_detector
 XCMP DET REP REFPO REFNO CLKC DECIDE VDD VSS yerva_comparator
 
 * OUTPUT
-XBUF TANKP TANKN OUTP OUTN IBIAS VDD VSS yerva_buffer
+XBUF TANKP TANKN OUTP OUTN NB VDD VSS yerva_buffer
 
 * LOGIC AND DRIVERS
 XDRV L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L_B1 L_B2 L_CLKEN CLK DECIDE
@@ -35,5 +43,5 @@ CWSN SN VSS 10f
 * 40 pF of MIM and 13 pF of gate oxide damp the package inductance well below the carrier.
 XDCM1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XDCM2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XDCG VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=8 nf=25 ad=29 as=30.16 pd=7.25 ps=23.54
+XDCG VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=8 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5
 .ends yerva_vco

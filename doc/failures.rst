@@ -83,3 +83,50 @@ the tail base from 1.2 to 1.5 mA and the divider ratio n from 1.26 to about 1.4,
 ss_cold and ff_cold but not ss_hot. The rows `startup_margin`, `amplitude` and `startup_time`
 stay open at ss_hot. Next, a wider pair (deeper in weak inversion at 125 °C) and a base that
 tracks temperature are to be tried.
+
+Loss on the source nodes and a short pair (attempt 2 on the ss_hot rows)
+------------------------------------------------------------------------
+
+The tail alone, with SP and SN driven in antiphase at 2.44 GHz at code 8, showed 0.75 pF and
+2.05 mS a side at tt, 3.25 mS at ss_hot and 1.25 mS at ff_cold. The kit's nfet model has
+rbodymod = 1 with fixed 50 ohm body resistors, so every junction capacitance sits behind about
+100 ohm. The series switch (17 ohm) and the sinks' large drains put that loss straight onto the
+source nodes, where it is subtracted from the pair's gm with a weight of C1/C2 (about 2). It cost
+about a quarter of the tail current and pushed the pair deeper into moderate inversion. The pair
+at L = 0.15 um also compressed less than at L = 0.25 um, because velocity saturation straightens its
+transfer curve, so at a given amplitude its margin was 0.05 to 0.1 lower. Divider ratios from 1.3
+to 1.7, pair widths from 600 to 1200 um, lengths up to 0.35 um and a resistor across the sources
+moved the margin at a given amplitude by less than 0.03 at ss_hot.
+
+We put one cascode (200 um, L = 0.3 um) between each source node and the switched sinks, biased from
+a quarter-density diode, moved the pair to L = 0.25 um, set the sources on a diode-connected replica
+instead of a resistor, and raised the trip threshold from about 357 mV to about 375 mV, because at
+125 C the core reaches a margin of 1.5 only above about 390 mV at bank 4. The whole circuit at ss_hot
+then calibrated to code 10 at 426 mV with a margin of 1.585 (`signoff sim signoff/yerva.toml vco
+--corner ss_hot --samples 0`, before the last threshold trim). The change had its own review
+(``doc/design_review.rst``, B1 to B7).
+
+Bank off-state Q of 7
+---------------------
+
+The new bank bench at ss_hot gave a differential Q of 7.2 at code 0, 18 at code 4 and 20 at code 7
+(`signoff sim signoff/yerva.toml bank --corner ss_hot`). The inner nodes' bias resistors (10 to
+38 kohm) were comparable to the off switch's coupling reactance, so the off state was lossy, and the
+switches' on-resistance limited the on state. All bias resistors are now w = 0.35 um, l = 100 um
+(about 120 kohm) and the switches are twice as wide. Q is at least 40 at ss_hot, 48 at ff_cold and
+56 at tt, and the bank's smallest capacitance rose from 29 to 51 fF differential.
+
+Long IBIAS diode halved the detector's current
+----------------------------------------------
+
+For the tail's matching the IBIAS diode went from 4 / 1 to 16 / 4 um. The detector and buffer
+mirror it with L = 1 um devices, and the trip bench at tt then showed 140 uA in the detector instead
+of 254 uA, because the long diode's threshold is about 40 mV lower. Their mirrors now hang on NB, a
+4 / 1 diode fed with a PMOS copy of IBIAS, and only the core mirrors the long diode.
+
+Tail current sigma of 1.06%
+---------------------------
+
+With the IBIAS diode at 16 / 4 um and the tail's reference input at 160 / 4 um, 30 mismatch
+samples at tt gave a tail current sigma of 1.06% at code 8 (`signoff sim signoff/yerva.toml tail
+--corner tt --samples 30`). Both are now L = 8 um (32 / 8 and 320 / 8), which gives 0.77%.

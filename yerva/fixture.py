@@ -40,7 +40,7 @@ def corner():
 def reference_levels(vdd):
     """REFP and REFN from the bench, tracking the supply."""
     refn = vdd - 0.15
-    return refn + 0.113, refn
+    return refn + 0.105, refn
 
 
 def sense_copy(folder, source=ROOT / "cells" / "yerva_vco.spice"):
