@@ -1,106 +1,61 @@
 #!/usr/bin/env python3
-"""Whole circuit from an enable edge at bank code 4, then .ac at the calibrated code."""
-
+import argparse
 import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
-from yerva import fixture, loop, measure
-
-BANK = 4
-STOP = fixture.ENABLE_TIME + 1.8e-6
-WINDOW = 300e-9
-TARGET = 0.400
-TOLERANCE = 0.15
-CHECK = "v(xip.xpair.vg)"        # mismatch-only DC level printed by both decks
+from yerva import fixture, whole_circuit
 
 
-def transient(env, sigma):
-    vdd = env["vdd"]
-    body = fixture.bench(vdd, logic="gates", bank=BANK, noise_sigma=sigma)
-    # The check is read from the transient's own operating point, the state that the .ac deck
-    # solves first.
-    control = f"""
-option numdgt=9
-save v(tankp) v(tankn) vsup#branch v(code3) v(code2) v(code1) v(code0) v(done) v(fail) {CHECK}
-option klu
-tran 10p {STOP:g} 0 10p
-let check_vector = {CHECK}
-let check = check_vector[0]
-echo "check = $&check"
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-let idd = -vsup#branch
-wrdata tran.txt v(tankp) v(tankn) idd v(code3) v(code2) v(code1) v(code0) v(done) v(fail)
-"""
-    text = fixture.deck("yerva whole circuit from an enable edge", body, control, vdd)
-    log = fixture.run(env["dir"], "tran", text)
-    return fixture.printed(log, "check")
-
-
-def logic_state(time, vectors, vdd):
-    """CODE, DONE and FAIL at the end of the record, read as levels."""
-    def level(name):
-        value = vectors[name][-1]
-        if 0.2 * vdd < value < 0.8 * vdd:
-            raise fixture.SimulationError(f"{name} ends between levels at {value:.3f} V")
-        return int(value > vdd / 2)
-    code = sum(level(f"v(code{k})") << k for k in range(4))
-    return code, level("v(done)"), level("v(fail)")
+def arguments():
+    parser = argparse.ArgumentParser(
+        description="Whole circuit from an enable edge, then .ac and .op at the calibrated code.")
+    parser.add_argument("--bank", type=int, choices=range(8), default=4,
+                        help="code on the BANK pins (default 4, the locked rows' code)")
+    return parser.parse_args()
 
 
 def main():
+    bank = arguments().bank
     env = fixture.corner()
     vdd = env["vdd"]
-    folder = env["dir"]
+    stop = fixture.ENABLE_TIME + whole_circuit.SPAN
 
-    sigma = fixture.coil_noise_sigma(folder)
-    check_tran = transient(env, sigma)
+    # CALIBRATION
+    sigma = fixture.coil_noise_sigma(env["dir"])
+    record = whole_circuit.transient(env, sigma, bank, stop)
+    result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME, stop)
+    driven = whole_circuit.bank_driven(record, vdd, stop)
+    if driven != bank:
+        raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
 
-    names = ["v(tankp)", "v(tankn)", "idd", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
-             "v(done)", "v(fail)"]
-    time, vectors = measure.read_wrdata(folder / "tran.txt", names)
-    measure.require_span(time, STOP, 1e-12)
-    differential = vectors["v(tankp)"] - vectors["v(tankn)"]
-    common = (vectors["v(tankp)"] + vectors["v(tankn)"]) / 2
-    start = STOP - WINDOW
+    # MARGIN AND TAIL HEADROOM AT THE CALIBRATED CODE
+    margin, net_margin = whole_circuit.gm_margin(env, result.code, bank, result.carrier, record.check)
+    lowest = whole_circuit.tail_lowest(record, stop - whole_circuit.WINDOW, stop)
+    saturation = whole_circuit.saturation(env, result.code, bank, record.check)
+    cascode = whole_circuit.headroom(lowest["cascode"], saturation["cascode"])
+    sink = whole_circuit.headroom(lowest["sink"], saturation["sink"])
 
-    code, done, fail = logic_state(time, vectors, vdd)
-    amplitude = measure.amplitude(time, differential, start, STOP)
-    carrier = measure.frequency(time, differential, start, STOP)
-    settle = measure.settle_time(time, differential, fixture.ENABLE_TIME, TARGET, TOLERANCE,
-                                 period=1 / carrier)
-    spur, spur_frequency = measure.largest_spur_dbc(time, differential, start, STOP)
-    window = time >= start
-    idd = float(np.trapezoid(vectors["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
-    common_ac = common[window] - np.mean(common[window])
-    cm_amplitude = (np.max(common_ac) - np.min(common_ac)) / 2
-
-    margin, net_margin, check_ac = loop.margin_at(env, vdd, code, BANK, carrier)
-    # A different mismatch draw moves VG by millivolts. The decks differ only in what drives the
-    # logic side, which moves the operating point by microvolts at 125 C, hence 50 uV.
-    if not math.isclose(check_ac, check_tran, rel_tol=0, abs_tol=50e-6):
-        raise fixture.SimulationError(
-            f"the .ac deck drew other mismatch: check {check_ac:.9f} V against {check_tran:.9f} V")
-
-    print(f"cal_code = {code}")
-    print(f"done = {done}")
-    print(f"fail = {fail}")
-    print(f"amplitude_mv = {amplitude * 1e3:.2f}")
+    print(f"bank = {bank}")
+    print(f"cal_code = {result.code}")
+    print(f"done = {result.done}")
+    print(f"fail = {result.fail}")
+    print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
     # 99 us stands for an amplitude that never settles in the band, so the row fails there.
-    print(f"settle_us = {settle * 1e6 if math.isfinite(settle) else 99:.4f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"spur_mhz = {spur_frequency / 1e6 if math.isfinite(spur_frequency) else 0:.1f}")
-    print(f"freq_ghz = {carrier / 1e9:.5f}")
-    print(f"idd_ma = {idd * 1e3:.3f}")
-    print(f"cm_amplitude_mv = {cm_amplitude * 1e3:.3f}")
+    print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")
+    print(f"spur_dbc = {result.spur:.2f}")
+    print(f"spur_mhz = {result.spur_frequency / 1e6 if math.isfinite(result.spur_frequency) else 0:.1f}")
+    print(f"freq_ghz = {result.carrier / 1e9:.5f}")
+    print(f"idd_ma = {result.idd * 1e3:.3f}")
+    print(f"cm_amplitude_mv = {result.cm_amplitude * 1e3:.3f}")
     print(f"gm_margin = {margin:.3f}")
     print(f"net_margin = {net_margin:.3f}")
+    for name, worst in (("cascode", cascode), ("sink", sink)):
+        print(f"{name}_vds_min_mv = {worst.lowest * 1e3:.1f}")
+        print(f"{name}_vdsat_mv = {worst.saturation * 1e3:.1f}")
+        print(f"{name}_vds_margin_mv = {worst.margin * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -88,12 +88,32 @@ def static_logic(tail_on, code, bank):
     return "\n".join(lines)
 
 
+def edges(start, changes, edge=0.5e-9):
+    """PWL text of a logic pin from level start (0 or 1) through (time, level) changes."""
+    points = [(0.0, start)]
+    level = start
+    for time, new in changes:
+        if new not in (0, 1):
+            raise SimulationError(f"logic level {new!r} is not 0 or 1")
+        if time <= points[-1][0]:
+            raise SimulationError(f"pin change at {time:g} s is not after the last one")
+        if new != level:
+            points += [(time, level), (time + edge, new)]
+            level = new
+    if len(points) == 1:
+        return "{vdd}" if start else "0"
+    values = " ".join(f"{time:.9g} {'{vdd}' if value else 0}" for time, value in points)
+    return f"PWL({values})"
+
+
 def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0,
-          vco=None, imbalance=IMBALANCE, common_kick=0.0):
+          vco=None, imbalance=IMBALANCE, common_kick=0.0, enable=None, bank_steps=()):
     """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'.
 
     vco replaces cells/yerva_vco.spice (the sense copy). common_kick is a common-mode step of the
-    tank in volts, given as charge at the start of the transient.
+    tank in volts, given as charge at the start of the transient. enable lists the EN edges as
+    (time, level) in place of the single rise at ENABLE_TIME, and bank_steps lists (time, code)
+    changes of the BANK pins from bank.
     """
     refp, refn = reference_levels(vdd)
     parts = [
@@ -140,12 +160,16 @@ RRN refn_s refn 1k
 
     if logic == "gates":
         half = CLOCK_PERIOD / 2
+        if enable is None:
+            enable_source = f"PWL(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 0.5e-9:g} {{vdd}})"
+        else:
+            enable_source = edges(0, enable)
         parts.append(f"""* CLOCK AND CONTROL
 VCLK clk_s 0 PULSE(0 {{vdd}} {half:g} 200p 200p {half - 200e-12:g} {CLOCK_PERIOD:g})
 RCLK clk_s clk 50
 VRST rst_s 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 0.5e-9:g} {{vdd}})
 RRST rst_s rst_n 1k
-VEN en_s 0 PWL(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 0.5e-9:g} {{vdd}})
+VEN en_s 0 {enable_source}
 REN en_s en 1k
 """)
     else:
@@ -157,8 +181,13 @@ RRST rst_s rst_n 1k
 VEN en_s 0 0
 REN en_s en 1k
 """)
+    if bank_steps and logic != "gates":
+        raise SimulationError("BANK steps need the gate-level logic")
     for k in range(3):
-        level = "{vdd}" if (bank >> k) & 1 else "0"
+        if bank_steps:
+            level = edges((bank >> k) & 1, [(time, (step >> k) & 1) for time, step in bank_steps])
+        else:
+            level = "{vdd}" if (bank >> k) & 1 else "0"
         parts.append(f"VBK{k} bank{k}_s 0 {level}\nRBK{k} bank{k}_s bank{k} 1k")
 
     parts.append("\n* START-UP CONDITIONS")

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from yerva import fixture, measure, whole_circuit
+
+FIRST_BANK = 4
+SECOND_BANK = 7
+STEP = fixture.ENABLE_TIME + 1.4e-6     # DONE comes by 1.27 us from EN even with a search to code 15
+DROP = STEP + 150e-9
+REENABLE = DROP + 100e-9                # EN low for four clocks, one more than a restart needs
+STOP = REENABLE + whole_circuit.SPAN
+HOLD = 130e-9                           # carrier windows before the step and before the drop
+LOOK = 1e-9                             # logic levels are read this long before an edge
+
+
+def main():
+    env = fixture.corner()
+    vdd = env["vdd"]
+    sigma = fixture.coil_noise_sigma(env["dir"])
+
+    # FIRST CALIBRATION, BANK STEP, SECOND CALIBRATION
+    enable = [(fixture.ENABLE_TIME, 1), (DROP, 0), (REENABLE, 1)]
+    record = whole_circuit.transient(env, sigma, FIRST_BANK, STOP, enable=enable,
+                                     bank_steps=[(STEP, SECOND_BANK)])
+    time = record.time
+    differential = record.vectors["v(tankp)"] - record.vectors["v(tankn)"]
+
+    # HELD BANK
+    first_code, first_done, first_fail = whole_circuit.logic_state(record, vdd, STEP - LOOK)
+    if not first_done:
+        raise fixture.SimulationError("DONE is not asserted at the BANK step")
+    first_bank = whole_circuit.bank_driven(record, vdd, STEP - LOOK)
+    held_bank = whole_circuit.bank_driven(record, vdd, DROP - LOOK)
+    before = measure.frequency(time, differential, STEP - HOLD, STEP)
+    after = measure.frequency(time, differential, DROP - HOLD, DROP)
+    first_amplitude = measure.amplitude(time, differential, STEP - HOLD, STEP)
+
+    # SECOND CALIBRATION
+    result = whole_circuit.calibration(record, vdd, REENABLE, STOP)
+    second_bank = whole_circuit.bank_driven(record, vdd, STOP)
+    margin, net_margin = whole_circuit.gm_margin(env, result.code, second_bank, result.carrier,
+                                                 record.check)
+
+    print(f"first_cal_code = {first_code}")
+    print(f"first_fail = {first_fail}")
+    print(f"first_bank = {first_bank}")
+    print(f"first_amplitude_mv = {first_amplitude * 1e3:.2f}")
+    print(f"first_freq_ghz = {before / 1e9:.5f}")
+    print(f"held_bank = {held_bank}")
+    print(f"held_freq_ghz = {after / 1e9:.5f}")
+    print(f"carrier_shift_mhz = {abs(after - before) / 1e6:.4f}")
+    print(f"second_bank = {second_bank}")
+    print(f"cal_code = {result.code}")
+    print(f"done = {result.done}")
+    print(f"fail = {result.fail}")
+    print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
+    # 99 us stands for an amplitude that never settles in the band, so the row fails there.
+    print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")
+    print(f"freq_ghz = {result.carrier / 1e9:.5f}")
+    print(f"gm_margin = {margin:.3f}")
+    print(f"net_margin = {net_margin:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fixture.SimulationError, ValueError) as error:
+        print(f"bank_step bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,239 @@
+import math
+from collections import namedtuple
+
+import numpy as np
+
+from yerva import fixture, loop, measure
+
+SPAN = 1.8e-6                    # enable edge to the end of a calibration's record
+WINDOW = 300e-9
+TARGET = 0.400
+TOLERANCE = 0.15
+CHECK = "v(xip.xpair.vg)"        # mismatch-only DC level printed by every deck of one run
+CHECK_TOLERANCE = 50e-6
+
+CODE_PINS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+BANK_BITS = ["bank0", "bank1", "bank2"]
+DEVICE = "m.xip.xtail.{}.msky130_fd_pr__nfet_01v8"
+TAIL = {
+    "cascode": {"p": ("cascode_p", "xcp"), "n": ("cascode_n", "xcn")},
+    "sink": {"p": ("sink_p", "xmtpb"), "n": ("sink_n", "xmtnb")},
+}
+VECTORS = ["v(tankp)", "v(tankn)", "idd", *CODE_PINS, "v(done)", "v(fail)", *BANK_BITS,
+           "cascode_p", "cascode_n", "sink_p", "sink_n"]
+
+Record = namedtuple("Record", "time vectors check")
+Calibration = namedtuple("Calibration",
+                         "code done fail amplitude carrier settle spur spur_frequency idd cm_amplitude")
+Headroom = namedtuple("Headroom", "margin side lowest saturation")
+
+
+# TRANSIENT
+
+def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
+    """The whole circuit with the gate-level logic from reset to stop."""
+    vdd = env["vdd"]
+    body = fixture.bench(vdd, logic="gates", bank=bank, noise_sigma=sigma, enable=enable,
+                         bank_steps=bank_steps)
+    saved = ["v(tankp)", "v(tankn)", "v(vss)", "vsup#branch", *CODE_PINS, "v(done)", "v(fail)",
+             "v(xip.b0)", "v(xip.b1)", "v(xip.b2)", "v(xip.sp)", "v(xip.sn)", "v(xip.xtail.xp)",
+             "v(xip.xtail.xn)", "v(xip.xtail.tpb)", "v(xip.xtail.tnb)", CHECK]
+    # The check is read from the transient's own operating point, the state that the static decks
+    # solve first.
+    control = f"""
+option numdgt=9
+save {' '.join(saved)}
+option klu
+tran 10p {stop:.9g} 0 10p
+let check_vector = {CHECK}
+let check = check_vector[0]
+echo "check = $&check"
+set wr_singlescale
+set wr_vecnames
+let idd = -vsup#branch
+let bank0 = v(xip.b0) - v(vss)
+let bank1 = v(xip.b1) - v(vss)
+let bank2 = v(xip.b2) - v(vss)
+let cascode_p = v(xip.sp) - v(xip.xtail.xp)
+let cascode_n = v(xip.sn) - v(xip.xtail.xn)
+let sink_p = v(xip.xtail.tpb) - v(vss)
+let sink_n = v(xip.xtail.tnb) - v(vss)
+wrdata {name}.txt {' '.join(VECTORS)}
+"""
+    text = fixture.deck("yerva whole circuit from an enable edge", body, control, vdd)
+    log = fixture.run(env["dir"], name, text)
+    check = fixture.printed(log, "check")
+    time, vectors = measure.read_wrdata(env["dir"] / f"{name}.txt", VECTORS)
+    measure.require_span(time, stop, 1e-12)
+    return Record(time, vectors, check)
+
+
+# LOGIC LEVELS
+
+def level(value, vdd, name):
+    """0 or 1 from a pin voltage, which must lie within a fifth of the supply of a rail."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise fixture.SimulationError(f"{name} is not a number")
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise fixture.SimulationError(f"{name} is between levels at {value:.3f} V")
+    return int(value > vdd / 2)
+
+
+def word(time, vectors, names, vdd, at):
+    """Binary value of the pins in names, least significant first, at time at."""
+    if not time[0] <= at <= time[-1]:
+        raise fixture.SimulationError(f"{at:.6g} s is outside the record")
+    value = 0
+    for k, name in enumerate(names):
+        value |= level(np.interp(at, time, vectors[name]), vdd, f"{name} at {at:.6g} s") << k
+    return value
+
+
+def logic_state(record, vdd, at):
+    """CODE, DONE and FAIL at time at."""
+    code = word(record.time, record.vectors, CODE_PINS, vdd, at)
+    done = word(record.time, record.vectors, ["v(done)"], vdd, at)
+    fail = word(record.time, record.vectors, ["v(fail)"], vdd, at)
+    return code, done, fail
+
+
+def bank_driven(record, vdd, at):
+    """Bank code on the bank's switch gates inside the IP at time at."""
+    return word(record.time, record.vectors, BANK_BITS, vdd, at)
+
+
+# CALIBRATED OSCILLATION
+
+def calibration(record, vdd, enable, stop):
+    """Figures of the calibration started at enable, over the WINDOW before stop."""
+    inside = record.time <= stop * (1 + 1e-9)
+    time = record.time[inside]
+    measure.require_span(time, stop, 1e-12)
+    tankp = record.vectors["v(tankp)"][inside]
+    tankn = record.vectors["v(tankn)"][inside]
+    differential = tankp - tankn
+    common = (tankp + tankn) / 2
+    start = stop - WINDOW
+
+    code, done, fail = logic_state(record, vdd, min(stop, time[-1]))
+    amplitude = measure.amplitude(time, differential, start, stop)
+    carrier = measure.frequency(time, differential, start, stop)
+    settle = measure.settle_time(time, differential, enable, TARGET, TOLERANCE, period=1 / carrier)
+    spur, spur_frequency = measure.largest_spur_dbc(time, differential, start, stop)
+
+    window = time >= start
+    idd = record.vectors["idd"][inside][window]
+    mean_idd = float(np.trapezoid(idd, time[window]) / (time[window][-1] - time[window][0]))
+    common_ac = common[window] - np.mean(common[window])
+    cm_amplitude = float(np.max(common_ac) - np.min(common_ac)) / 2
+    return Calibration(code, done, fail, amplitude, carrier, settle, spur, spur_frequency,
+                       mean_idd, cm_amplitude)
+
+
+# STATIC DECKS AT THE CALIBRATED CODE
+
+def same_draw(check, expected, what):
+    # A different mismatch draw moves VG by millivolts. The decks differ only in what drives the
+    # logic side, which moves the operating point by microvolts at 125 C, hence 50 uV.
+    if not math.isclose(check, expected, rel_tol=0, abs_tol=CHECK_TOLERANCE):
+        raise fixture.SimulationError(
+            f"{what} drew other mismatch: check {check:.9f} V against {expected:.9f} V")
+
+
+def gm_margin(env, code, bank, carrier, check):
+    """gm margin and net margin from .ac at the carrier, code and bank."""
+    margin, net, check_ac = loop.margin_at(env, env["vdd"], code, bank, carrier)
+    same_draw(check_ac, check, "the .ac deck")
+    return margin, net
+
+
+def saturation(env, code, bank, check):
+    """vdsat of the tail's cascodes and base sinks from .op at code and bank, tail on."""
+    vdd = env["vdd"]
+    body = fixture.bench(vdd, logic="static", bank=bank, tail_on=False, code=0)
+    control = ["option numdgt=12", f"save {CHECK}", "op", f"let check = {CHECK}", 'echo "check = $&check"',
+               loop.control_levels(code, bank, True, vdd), "op"]
+    for group, sides in TAIL.items():
+        for side, (_, instance) in sides.items():
+            control += [f"let {group}_{side} = @{DEVICE.format(instance)}[vdsat]",
+                        f'echo "{group}_{side}_vdsat = $&{group}_{side}"']
+    text = fixture.deck("yerva tail saturation voltages at a static code", body,
+                        "\n".join(control), vdd)
+    log = fixture.run(env["dir"], "saturation", text)
+    same_draw(fixture.printed(log, "check"), check, "the saturation deck")
+    return {group: {side: fixture.printed(log, f"{group}_{side}_vdsat") for side in sides}
+            for group, sides in TAIL.items()}
+
+
+# TAIL HEADROOM
+
+def lowest(time, values, start, stop):
+    """Lowest sample of values between start and stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise ValueError("time and values must be one-dimensional and of equal length")
+    if time.size < 2 or not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is not inside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("window holds fewer than two points")
+    if not np.all(np.isfinite(values[inside])):
+        raise ValueError("values in the window are not finite")
+    return float(np.min(values[inside]))
+
+
+def tail_lowest(record, start, stop):
+    """Lowest cascode drain-source and base-sink drain voltages of each side."""
+    return {group: {side: lowest(record.time, record.vectors[vector], start, stop)
+                    for side, (vector, _) in sides.items()}
+            for group, sides in TAIL.items()}
+
+
+def headroom(lowest_by_side, saturation_by_side):
+    """Worst side's lowest voltage less its saturation voltage."""
+    if not lowest_by_side or set(lowest_by_side) != set(saturation_by_side):
+        raise ValueError("lowest and saturation voltages must name the same sides")
+    worst = None
+    for side in sorted(lowest_by_side):
+        low = float(lowest_by_side[side])
+        vdsat = float(saturation_by_side[side])
+        if not (math.isfinite(low) and math.isfinite(vdsat)):
+            raise ValueError(f"side {side}: a voltage is not finite")
+        if not vdsat > 0:
+            raise ValueError(f"side {side}: saturation voltage {vdsat:.4g} V is not positive")
+        if worst is None or low - vdsat < worst.margin:
+            worst = Headroom(low - vdsat, side, low, vdsat)
+    return worst
+
+
+# BANK CHOICE
+
+def nearest_code(carriers, centre):
+    """Bank code whose carrier is nearest centre."""
+    carriers = [float(carrier) for carrier in carriers]
+    if not carriers or not all(math.isfinite(carrier) and carrier > 0 for carrier in carriers):
+        raise ValueError("carriers must be positive numbers, one a bank code")
+    offsets = [abs(carrier - centre) for carrier in carriers]
+    return offsets.index(min(offsets))
+
+
+def towards_band(carriers, code, carrier, band):
+    """Neighbour of code whose prescan carrier lies on the band's side, or None.
+
+    None when carrier is in band or when code has no neighbour on that side. The direction is
+    read from the prescan, not assumed from the bank's weighting.
+    """
+    low, high = band
+    if not (math.isfinite(carrier) and carrier > 0):
+        raise ValueError(f"carrier {carrier!r} is not a positive number")
+    if low <= carrier <= high:
+        return None
+    sign = -1 if carrier > high else 1
+    moves = [neighbour for neighbour in (code - 1, code + 1)
+             if 0 <= neighbour < len(carriers)
+             and sign * (carriers[neighbour] - carriers[code]) > 0]
+    if not moves:
+        return None
+    return min(moves, key=lambda neighbour: abs(carriers[neighbour] - (low + high) / 2))
