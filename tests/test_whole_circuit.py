@@ -242,7 +242,8 @@ def test_edges_without_a_change_give_a_level():
     assert fixture.edges(0, []) == "0"
 
 
-@pytest.mark.parametrize("changes", [[(1e-6, 2)], [(1e-6, 1), (0.5e-6, 0)], [(0.0, 1)]])
+@pytest.mark.parametrize("changes", [[(1e-6, 2)], [(1e-6, 1), (0.5e-6, 0)], [(0.0, 1)],
+                                     [(1e-6, 0), (0.5e-6, 1)]])
 def test_edges_refuse_bad_changes(changes):
     with pytest.raises(fixture.SimulationError):
         fixture.edges(0, changes)
@@ -265,6 +266,8 @@ def test_default_bench_keeps_one_enable_rise():
                      "VBK1 bank1_s 0 0", "VBK2 bank2_s 0 {vdd}"]
 
 
-def test_bank_step_needs_the_gates():
+def test_sequences_need_the_gates():
     with pytest.raises(fixture.SimulationError, match="gate-level"):
         fixture.bench(1.8, logic="static", bank_steps=[(1e-6, 7)])
+    with pytest.raises(fixture.SimulationError, match="gate-level"):
+        fixture.bench(1.8, logic="static", enable=[(1e-7, 1)])

@@ -92,14 +92,16 @@ def edges(start, changes, edge=0.5e-9):
     """PWL text of a logic pin from level start (0 or 1) through (time, level) changes."""
     points = [(0.0, start)]
     level = start
+    last = 0.0
     for time, new in changes:
         if new not in (0, 1):
             raise SimulationError(f"logic level {new!r} is not 0 or 1")
-        if time <= points[-1][0]:
+        if time < last + edge:
             raise SimulationError(f"pin change at {time:g} s is not after the last one")
         if new != level:
             points += [(time, level), (time + edge, new)]
             level = new
+        last = time
     if len(points) == 1:
         return "{vdd}" if start else "0"
     values = " ".join(f"{time:.9g} {'{vdd}' if value else 0}" for time, value in points)
@@ -181,8 +183,8 @@ RRST rst_s rst_n 1k
 VEN en_s 0 0
 REN en_s en 1k
 """)
-    if bank_steps and logic != "gates":
-        raise SimulationError("BANK steps need the gate-level logic")
+    if (bank_steps or enable is not None) and logic != "gates":
+        raise SimulationError("EN and BANK sequences need the gate-level logic")
     for k in range(3):
         if bank_steps:
             level = edges((bank >> k) & 1, [(time, (step >> k) & 1) for time, step in bank_steps])
