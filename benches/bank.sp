@@ -46,6 +46,9 @@ while code < 8
   let code = code + 1
 end
 echo "q_min = $&qmin"
+op
+let vbk = v(xbank.vbk)
+echo "vbk_v = $&vbk"
 .endc
 
 .end

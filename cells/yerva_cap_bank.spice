@@ -1,7 +1,7 @@
 .subckt yerva_cap_bank TANKP TANKN B0 B1 B2 VDD VSS
 * Each bit is a MIM pair with an NMOS switch in the middle. The plates' inner nodes are biased through
 * res_high_po from the inverted bit, so an on switch has its source at 0 V and an off switch has both
-* junctions reverse biased by VDD. One unit is 79 fF per side (about 1.5% of tuning at 2.44 GHz).
+* junctions reverse biased by VBK. One unit is 79 fF per side (about 1.5% of tuning at 2.44 GHz).
 
 * BIT 0, ONE UNIT
 XCP0 TANKP A0 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
@@ -24,11 +24,18 @@ XS2 A2 B2 C2 VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd
 XRA2 A2 BB2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRC2 C2 BB2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
+* OFF-STATE BIAS
+* The off switch's inner nodes sit at VBK, a threshold below VDD, rather than at VDD. At VDD the
+* tank's swing through the plate took the gate-drain voltage of an off switch to 2.17 V at ff_cold.
+XMK VDD VDD VBK VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRK VBK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=170      ; about 200 kohm, a few uA
+XCK VBK VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * BIAS INVERTERS
-XIP0 BB0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 BB0 B0 VBK VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 BB0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP1 BB1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1 BB1 B1 VBK VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1 BB1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP2 BB2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2 BB2 B2 VBK VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 BB2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends yerva_cap_bank
