@@ -65,7 +65,8 @@ Findings
      - ``vco`` writes a second deck with the same instances in the same order, the logic replaced
        by static levels, and compares one mismatch-only level (``v(xip.xpair.vg)``) with the
        transient's operating point.
-     - ``vco`` fails when the two levels differ by more than 1 nV.
+     - ``vco`` fails when the two levels differ by more than 50 uV, the shift that the logic side alone
+       causes at 125 C.
    * - R7
      - The CPU budget was short by 2.4 times.
      - high
@@ -104,6 +105,171 @@ Findings
        held high starts a new calibration after release.
      - ``tb/yerva_cal_tb.sv`` covers both. Fixed.
 
+Review of the first cut
+-----------------------
+
+The landed first cut was read (netlists, benches and an enable waveform at tt) by one reviewer
+with only the specification, the plan and the project, and run at the four corners and two
+crossings. Each finding was fixed as below. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - A1
+     - At ss_hot the search ran to code 15 and asserted FAIL (307.9 to 364.8 mV, margin 1.278 to
+       1.374), and the fast, hot, 1.62 V crossing tripped at code 11 with a margin of 1.484.
+     - high
+     - A cascode per side takes the tail's lossy capacitance off the source nodes, the pair moved
+       to L = 0.25 um, and the trip threshold rose so that the calibrated amplitude lies where the
+       core holds 1.5 at 125 C (``doc/failures.rst``, attempt 2). This changed the plan, so it had
+       its own review (B1 to B7 below).
+     - ``vco`` at the four corners with five samples each: ss_hot codes 9 to 10, 400.0 to
+       421.9 mV, margin 1.543 to 1.584. The describing table is in ``doc/verification.rst``.
+   * - A2
+     - ``describing`` drove 2.44 GHz at every corner, while the slow corners run near 2.31 GHz.
+     - high
+     - The bench finds the loaded tank's resonance at bank 4 from .ac of the whole IP with static
+       logic and drives the core there. It divides the pair's own conductance (sensed apart from
+       the bank) by the coil's and the loads' loss at that frequency.
+     - ``describing`` prints ``carrier_ghz`` at every corner.
+   * - A3
+     - ``gm_margin`` was (G_a - G_l) / G_c instead of G_a / (G_c + G_l).
+     - medium
+     - The .ac deck uses a bench copy of ``yerva_vco`` whose pair pins pass through zero-volt
+       sources, so the core's admittance is read apart from the loads'.
+     - ``tests/test_loop.py`` (known admittances, the old form differs). ``vco`` prints both.
+       The old form read 0.3 to 1.4% high.
+   * - A4
+     - ``nyquist`` skipped undecided, odd or negative counts and assumed the opened parts stable.
+     - high
+     - The grid is refined a bounded number of times until every code is decided, and any code
+       that stays undecided, odd or negative fails the bench. The common mode is counted at every
+       code. A kick with the tank pins held shows the opened IP decays (``held_decay_max``).
+     - ``tests/test_loop.py`` (Z = 2 with P = 1, odd count, coarse grid all raise). Own rows
+       ``opened_ip_decays`` and ``common_mode_quiet``.
+   * - A5
+     - ``tune`` was a small-signal transient at a fixed code.
+     - high
+     - A prescan picks the bank code nearest 2441.5 MHz, then the whole circuit calibrates there
+       from an EN edge, and at the neighbour when out of band.
+     - ``tuning_coverage`` at every corner.
+   * - A6
+     - The bias chain gave the tail several % of sigma.
+     - medium
+     - The IBIAS diode is 32 / 8 um and the tail's reference input 320 / 8 um, so only the core
+       mirrors a long, large diode. The detector and buffer mirror a copy of it at L = 1 um.
+     - Own row ``tail_sigma``: 0.77% over 30 samples at tt.
+   * - A7
+     - The sources sat on 20 uA through a resistor and the sinks left saturation at ss_hot.
+     - medium
+     - The sources sit on a diode-connected replica (XMH), the cascodes' gate on a quarter-density
+       diode, so the headroom tracks the corner.
+     - ``vco`` prints the lowest cascode and base-sink drain voltages over the last 300 ns against
+       their vdsat. Own rows ``cascode_headroom`` and ``sink_headroom``.
+   * - A8
+     - Bank on-state Q was about 37 at tt and 19 at ss_hot.
+     - medium
+     - Switches twice as wide and bias resistors of about 120 kohm.
+     - Own row ``bank_q`` from the new ``bank`` bench: at least 40 at ss_hot.
+   * - A9
+     - Pending reasons that were not true.
+     - medium
+     - Every reason now gives its figure, the run that made it and the cause as measured.
+     - Reading ``signoff/pending``.
+   * - A10
+     - Detector and preamplifier NMOS had bulk tied to source without an isolated well, and the
+       off bank switch saw about 2.17 V gate to drain at ff_cold.
+     - low
+     - Bulks go to VSS. The bank's off-state nodes sit one threshold below VDD (VBK).
+     - Own row ``device_stress`` from the new ``stress`` bench (worst Vgs, Vds, Vgd of every device
+       over the ff_cold cycle at the largest calibrated swing). The table is in
+       ``doc/verification.rst``.
+   * - A11
+     - Documents disagreed with the netlists (R6's 1 nV, the bank unit).
+     - low
+     - Corrected from the netlists.
+     - Reading.
+   * - A12
+     - One sample of seed 11 at tt stopped with "Timestep too small" as CODE stepped from 7 to 8.
+     - high
+     - Not reproduced on the re-sized circuit, whose calibrated code at tt is 4 to 5 and whose
+       sinks sit behind the cascodes. No tolerance was changed.
+     - ``signoff sim signoff/yerva.toml vco --corner tt --seed 11 --samples 5``: five of five
+       samples simulated (399.3 to 427.5 mV). The step through 7 to 8 is not exercised at tt now.
+
+Review of the changed core
+--------------------------
+
+The changes above (pair length, cascoded tail, source level, bias chain, trip threshold, bulks)
+went to one reviewer with only the specification, the plan and a note of the changes, who worked
+cases by hand and in small decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and where it stands
+   * - B1
+     - The new threshold rule left a window of about 382 mV plus or minus 4.8% for T, with the
+       nominal off centre, and no room for a 3 sigma threshold error at the fast corners, where a
+       low code's step is about 7%.
+     - high
+     - REFP - REFN went to 105 mV and the replica followers to 1.5 times a detector device's
+       density, so T is about 375 mV at tt and rises with temperature, where the margin needs it.
+       The window is still narrow, so it is checked with mismatch at every corner.
+     - ``trip`` with five samples at every corner and the crossings, 30 at tt and ss_hot
+       (``make mismatch``), and ``vco`` with five samples at every corner.
+   * - B2
+     - The DAC range cannot place the trip between codes 2 and 13 at every corner and bank code: the
+       needed current spans about 1.82 to 1 from ff_cold at bank 0 to ss_hot at bank 7.
+     - medium
+     - None in the circuit. At ff_cold the search trips at code 0 or 1, where code 1 is still below
+       460 mV. The extreme bank codes have their own rows and stand in the pending list where they
+       miss.
+     - Own rows ``bank0_*`` at ff_cold and ``bank7_*`` at ss_hot.
+   * - B3
+     - At ss_hot and bank 7 the calibrated code holds a margin below 1.5.
+     - low
+     - Recorded as a miss of the own row ``bank7_startup_margin``. Bank 7 runs at 2.22 GHz, out of
+       band at that corner, where ``tune`` picks bank 1.
+     - ``vco_bank7`` at ss_hot.
+   * - B4
+     - The note's table was made with the detector and buffer at half current (before the NB copy)
+       and the old base.
+     - medium
+     - Re-measured on the final bias.
+     - ``vco`` at every corner with samples.
+   * - B5
+     - If the bias chain were cut while EN is low, the long IBIAS mirrors would take 250 to 500 ns to
+       settle after enable, past the first codes' decisions.
+     - high
+     - Not so in this design: IBIAS, the tail's reference and VG run while EN is low, and only the
+       tail's switches follow TAILON. Power-down must keep it so.
+     - ``vco`` at every corner: the calibrated codes equal those of the static-code runs.
+   * - B6
+     - With bulks at VSS the comparator's inputs drop by 87 to 186 mV, which may starve an NMOS
+       preamplifier on a current-sink tail at ss and -40 C.
+     - medium
+     - The preamplifier's tail is a resistor, so it keeps working with less current (22.5 uA at
+       ss_cold against 40 uA at tt). Its decision time is 0.26 ns there.
+     - ``trip`` at ss_cold and at ss, -40 C, 1.98 V.
+   * - B7
+     - The note gave the tail's reference two ways.
+     - low
+     - Written out in ``cells/yerva_tail_dac.spice``: 10 uA into the 32 / 8 um diode, 100 uA in the
+       320 / 8 um input, 212 uA in the NT diode, 106 uA a unit.
+     - ``tail`` prints the current at code 8.
+
 Changes to the architecture
 ---------------------------
 
@@ -116,11 +282,18 @@ and none eases a limit.
   about 85 mV at every clock edge, and the detector recovered unevenly, moving the threshold by
   about 10 mV on DET - REP.
 - The detector's gates are AC-coupled and biased from REFN (case C1 above), so the bench supplies
-  REFN = VDD - 0.150 V and REFP = REFN + 0.113 V, each through 1 kohm.
-- The VG bias is a replica of the pair inside ``yerva_colpitts``, fed from NB, on 0.4 V of
-  headroom for the tail sinks.
-- The tail base is 1.5 mA a side with a 100 uA unit (full scale 3.0 mA), not 1.2 mA. Both sides
-  draw up to 5.8 mA at full scale, above the 5 mA core budget but inside the 12 mA supply row.
+  REFN = VDD - 0.150 V and REFP = REFN + 0.105 V, each through 1 kohm.
+- The trip threshold is about 375 mV at tt, not 357 mV, and the replica and reference followers run
+  at 1.5 times a detector device's density, so the threshold rises by about 20 mV from -40 to
+  125 C. At 125 C the core holds a margin of 1.5 only above about 390 mV at bank 4, so the
+  calibrated amplitude (trip code plus one) must land there (finding B1).
+- Each tail side has a cascode between its source node and the switched sinks, biased from a
+  quarter-density diode (finding A1). The VG bias is a replica of the pair inside
+  ``yerva_colpitts`` whose source sits on a diode-connected device.
+- The tail base is 15 units of 106 uA a side (1.6 mA, full scale 3.2 mA), mirrored from a 32 / 8 um
+  IBIAS diode. The detector and buffer mirror NB, a 4 / 1 um diode fed with a copy of IBIAS.
+  Both sides draw up to 6.4 mA at full scale, above the 5 mA core budget but inside the 12 mA
+  supply row.
 - The logic acts in the whole-circuit run as its synthesised gates, simulated as XSPICE
   primitives, not as the RTL in d_cosim, because d_cosim lost output events when ngspice backed up
   its time step (``doc/failures.rst``). The RTL is what the Icarus testbench runs, and the gates
