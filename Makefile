@@ -4,7 +4,7 @@ CONFIG := signoff/yerva.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff vco nyquist tune trip describing clean
+.PHONY: all test pytest signoff vco nyquist tune trip describing layout layout-png clean
 
 all: rtl
 
@@ -22,6 +22,21 @@ signoff: rtl
 # DESIGN RUNS, ONE BENCH AT THE TYPICAL CORNER WITHOUT MISMATCH
 vco nyquist tune trip describing buffer: rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# CORE LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := colpitts tail_dac cap_bank
+PYTHON_EXE ?= python3
+
+layout: $(CORE_CELLS:%=build/layout/yerva_%.gds)
+
+$(CORE_CELLS:%=build/layout/yerva_%.gds) &: layout/core.tcl
+	@mkdir -p build/layout
+	LAYOUT_CELLS="$(CORE_CELLS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)
 
 clean:
 	rm -rf build

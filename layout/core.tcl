@@ -1,0 +1,597 @@
+# Magic with the kit's own generators, because Magic's extraction then reads every device as the generator drew it.
+
+# COLPITTS SIZES
+array set colpitts {
+    pair_w 800   pair_l 0.15   finger 5   unit_nf 8   rows 4
+    c1_plates 4  c1_side 22
+    c2_side 8.5
+    bypass_side 33
+    gate_res_l 40
+    mb1_w 8   mb1_nf 2   mb_l 1
+    mbp_w 4
+    mr_w 10   mr_nf 2    mr_l 0.15
+    vh_res_l 40
+    vg_cap_side 20
+}
+
+# TAIL DAC SIZES
+array set tail_dac {
+    unit_w 40   unit_nf 10   sink_l 1
+    base_units 15   bits {1 2 4 8}
+    switch_finger 4   switch_l 0.15
+    ref_p_w 20   ref_p_nf 5
+    nt_cap_side 40
+    rows 7
+}
+
+# CAP BANK SIZES
+array set cap_bank {
+    plate_sides {6.15 8.7 12.3}
+    switch_w {16 32 64}   switch_finger 4   switch_l 0.15
+    bias_res_l {80 40 20}
+    inv_pw 1   inv_nw 0.5   inv_l 0.15
+}
+
+# GEOMETRY HELPERS
+proc um {x} {
+    return [expr {round($x * 200.0)}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Paints a via stack from layer index low to high (1 = met1 ... 5 = met5) over one box,
+# with each metal grown by margin so every enclosure rule holds.
+proc stack {low high x0 y0 x1 y1 {margin 0.1}} {
+    set metals {li m1 m2 m3 m4 m5}
+    set vias {mcon via1 via2 via3 via4}
+    for {set k $low} {$k <= $high} {incr k} {
+        rect [lindex $metals $k] [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+            [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    }
+    for {set k $low} {$k < $high} {incr k} {
+        rect [lindex $vias $k] $x0 $y0 $x1 $y1
+    }
+}
+
+# DEVICE PLACEMENT
+# Generated cells are cached by parameters, and each instance is placed by its own origin,
+# which the generators put at the centre of the device.
+proc place {name type x y params {orient 0}} {
+    global generated top
+    set key [list $type {*}$params]
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::$type {*}$params]
+        load $top
+    }
+    box values 0 0 0 0
+    getcell $generated($key) $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# A MOSFET of nf fingers of width finger, centred at x y, with no guard ring.
+proc fet {name type finger l nf x y} {
+    place $name $type $x $y [list w $finger l $l nf $nf guard 0]
+    fet_dims $name $type $finger $l $nf $x $y
+}
+
+proc fet_dims {name type finger l nf x y} {
+    global fet
+    if {$nf > 1} {
+        set half [expr {ceil(max($l, 0.185) * 100.0 - 1e-6) / 200.0}]
+    } else {
+        set half [expr {$l / 2.0}]
+    }
+    set fet($name) [dict create x $x y $y w $finger l $l nf $nf \
+        pitch [expr {2.0 * ($half + 0.145)}] type $type]
+}
+
+proc fet_get {name key} {
+    global fet
+    return [dict get $fet($name) $key]
+}
+
+# Source and drain stripe centres; parity 0 or 1 picks every other stripe, anything else all.
+proc strips {name {parity all}} {
+    set x [fet_get $name x]
+    set nf [fet_get $name nf]
+    set pitch [fet_get $name pitch]
+    if {$nf == 1} {
+        set offset [expr {[fet_get $name l] / 2.0 + 0.145}]
+        set all [list [expr {$x - $offset}] [expr {$x + $offset}]]
+    } else {
+        set all {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend all [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        }
+    }
+    if {$parity eq "all"} {
+        return $all
+    }
+    set picked {}
+    for {set k $parity} {$k < [llength $all]} {incr k 2} {
+        lappend picked [lindex $all $k]
+    }
+    return $picked
+}
+
+proc diff_half {name} {
+    set stripes [strips $name]
+    return [expr {([lindex $stripes end] - [lindex $stripes 0]) / 2.0 + 0.145}]
+}
+
+# Poly contact row of one side, as met1 y range relative to the device centre.
+proc pad_range {name side} {
+    set inner [expr {[fet_get $name w] / 2.0 + 0.16}]
+    if {[string match *pfet* [fet_get $name type]]} {
+        set inner [expr {$inner + 0.045}]
+    }
+    set outer [expr {$inner + 0.23}]
+    if {$side eq "top"} {
+        return [list $inner $outer]
+    }
+    return [list [expr {-$outer}] [expr {-$inner}]]
+}
+
+# Met1 bar over the poly contacts of one side, from x0 to x1, grown outward by grow.
+proc gate_bar {name side x0 x1 {grow 0.1}} {
+    set y [fet_get $name y]
+    lassign [pad_range $name $side] low high
+    if {$side eq "top"} {
+        set high [expr {$high + $grow}]
+    } else {
+        set low [expr {$low - $grow}]
+    }
+    rect m1 $x0 [expr {$y + $low}] $x1 [expr {$y + $high}]
+    return [list $x0 [expr {$y + $low}] $x1 [expr {$y + $high}]]
+}
+
+# Via1 on the chosen stripes between y0 and y1 (relative), under a met2 band over them.
+proc band {name parity y0 y1 {overhang 0.2}} {
+    set y [fet_get $name y]
+    set stripes [strips $name $parity]
+    foreach sx $stripes {
+        rect via1 [expr {$sx - 0.13}] [expr {$y + $y0 + 0.12}] [expr {$sx + 0.13}] [expr {$y + $y1 - 0.12}]
+    }
+    set x0 [expr {[lindex $stripes 0] - 0.13 - $overhang}]
+    set x1 [expr {[lindex $stripes end] + 0.13 + $overhang}]
+    rect m2 $x0 [expr {$y + $y0}] $x1 [expr {$y + $y1}]
+    return [list $x0 [expr {$y + $y0}] $x1 [expr {$y + $y1}]]
+}
+
+# Met1 from a gate bar onto the end of one stripe, which shorts a dummy's gate to it.
+proc gate_to_strip {name sx side} {
+    set y [fet_get $name y]
+    set edge [expr {[fet_get $name w] / 2.0}]
+    lassign [pad_range $name $side] low high
+    if {$side eq "top"} {
+        rect m1 [expr {$sx - 0.115}] [expr {$y + $edge - 0.1}] [expr {$sx + 0.115}] [expr {$y + $low + 0.05}]
+    } else {
+        rect m1 [expr {$sx - 0.115}] [expr {$y + $high - 0.05}] [expr {$sx + 0.115}] [expr {$y - $edge + 0.1}]
+    }
+}
+
+# MIM capacitor of side s centred at x y; orient h mirrors it so the bottom-plate strip faces left.
+proc mim {name side x y {orient 0}} {
+    global mim
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $side l $side] $orient
+    set h [expr {$side / 2.0}]
+    if {$orient eq "h"} {
+        set top [list [expr {$x - $h + 0.925}] [expr {$y - $h + 0.195}] [expr {$x + $h + 0.535}] [expr {$y + $h - 0.195}]]
+    } else {
+        set top [list [expr {$x - $h - 0.535}] [expr {$y - $h + 0.195}] [expr {$x + $h - 0.925}] [expr {$y + $h - 0.195}]]
+    }
+    set bottom [list [expr {$x - $h - 0.93}] [expr {$y - $h - 0.2}] [expr {$x + $h + 0.93}] [expr {$y + $h + 0.2}]]
+    set mim($name) [dict create top $top bottom $bottom]
+}
+
+proc mim_get {name key} {
+    global mim
+    return [dict get $mim($name) $key]
+}
+
+# Top plate up to met5 through via4 over the plate, inside margin.
+proc mim_top_up {name {margin 0.6}} {
+    lassign [mim_get $name top] x0 y0 x1 y1
+    rect via4 [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
+    rect m5 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+}
+
+# res_high_po of width 0.69 and length l, vertical, centred at x y; returns the met1 end pads.
+proc poly_res {name l x y} {
+    place $name sky130_fd_pr__res_high_po_0p69 $x $y [list l $l guard 0]
+    set near [expr {$l / 2.0 - 0.055}]
+    set far [expr {$l / 2.0 + 2.05}]
+    return [list \
+        [list [expr {$x - 0.295}] [expr {$y + $near}] [expr {$x + 0.295}] [expr {$y + $far}]] \
+        [list [expr {$x - 0.295}] [expr {$y - $far}] [expr {$x + 0.295}] [expr {$y - $near}]]]
+}
+
+# Substrate ring (p-tap, ptype) or well ring (n-tap, ntype) with its contact line at x0..x1, y0..y1,
+# topped with met1 0.29 wide.
+proc ring {kind x0 y0 x1 y1} {
+    if {$kind eq "ptap"} {
+        set params {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}
+    } else {
+        set params {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell
+            guard_sub_surround 0.18 full_metal 1}
+    }
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] [dict merge $sky130::ruleset $params]
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect mcon [expr {$a - 0.085 + ($a < $c ? 0.3 : 0)}] [expr {$b - 0.085 + ($b < $d ? 0.3 : 0)}] \
+            [expr {$c + 0.085 - ($a < $c ? 0.3 : 0)}] [expr {$d + 0.085 - ($b < $d ? 0.3 : 0)}]
+        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+    }
+}
+
+# P-tap line along x at y, joined to the rings it meets.
+proc tap_line {x0 x1 y} {
+    rect psd $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect psc [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
+}
+
+proc new_cell {name} {
+    global top
+    set top $name
+    load $name
+    box values 0 0 0 0
+}
+
+# YERVA_COLPITTS
+proc draw_colpitts {} {
+    global colpitts
+    array set s [array get colpitts]
+    new_cell yerva_colpitts
+
+    # Pair array
+    # Units of unit_nf fingers sit on a checkerboard, so both devices share one centroid. A units
+    # belong to the P side and put their drains on the upper half of the row, B units the reverse.
+    set w $s(finger)
+    set hw [expr {$w / 2.0}]
+    set units [expr {round($s(pair_w) / $s(finger) / $s(unit_nf))}]
+    if {$units * $s(unit_nf) * $s(finger) != $s(pair_w) || (2 * $units) % $s(rows) != 0} {
+        error "pair of $s(pair_w) um does not split into $s(rows) rows of $s(unit_nf)-finger units"
+    }
+    set cols [expr {2 * $units / $s(rows)}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) $s(unit_nf) 0 0
+    set hd [diff_half probe]
+    set cp [expr {round((2.0 * $hd + 0.7) * 100.0) / 100.0}]
+    set rp [expr {$w + 5.0}]
+    set xr [expr {($cols - 1) * $cp}]
+    set xm [expr {$xr / 2.0}]
+    set ytop [expr {($s(rows) - 1) * $rp}]
+    set ymid [expr {$ytop / 2.0}]
+    set lane_in [expr {$hw + 0.7}]
+    set lane_out [expr {$hw + 2.2}]
+    set band_in 0.8
+    set band_out [expr {$hw - 0.05}]
+    set track(P) [list [expr {$hw + 0.8}] [expr {$hw + 1.2}]]
+    set track(N) [list [expr {$hw + 1.5}] [expr {$hw + 1.9}]]
+
+    for {set r 0} {$r < $s(rows)} {incr r} {
+        set y [expr {$r * $rp}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set x [expr {$c * $cp}]
+            set side [expr {($r + $c) % 2 == 0 ? "P" : "N"}]
+            set sign [expr {$side eq "P" ? 1 : -1}]
+            set name xm1[string tolower $side]_${r}_$c
+            fet $name sky130_fd_pr__nfet_01v8 $w $s(pair_l) $s(unit_nf) $x $y
+
+            # drains to the tank strap, sources to their lane
+            set dlo [expr {$sign > 0 ? $band_in : -$band_out}]
+            set dhi [expr {$sign > 0 ? $band_out : -$band_in}]
+            band $name 1 $dlo $dhi
+            band $name 0 [expr {-$dhi}] [expr {-$dlo}]
+            stack 2 4 [expr {$x - 1.2}] [expr {$y + $dlo + 0.15}] [expr {$x + 1.2}] [expr {$y + $dhi - 0.15}]
+            set dmid [expr {$y + ($dlo + $dhi) / 2.0}]
+            rect via4 [expr {$x - 0.59}] [expr {$dmid - 0.59}] [expr {$x + 0.59}] [expr {$dmid + 0.59}]
+            stack 2 3 [expr {$x - 1.2}] [expr {$y - $dhi + 0.15}] [expr {$x + 1.2}] [expr {$y - $dlo - 0.15}]
+            rect m3 [expr {$x - 0.6}] [expr {$y - $sign * ($band_in + $band_out) / 2.0}] [expr {$x + 0.6}] [expr {$y - $sign * $lane_out}]
+
+            # gate bars joined on the right, then up to the side's gate track
+            set cx0 [expr {$x + $hd + 0.135}]
+            set cx1 [expr {$x + $hd + 0.435}]
+            gate_bar $name top [expr {$x - $hd + 0.145}] $cx1
+            gate_bar $name bottom [expr {$x - $hd + 0.145}] $cx1
+            lassign $track($side) tlo thi
+            lassign [pad_range $name bottom] blo bhi
+            rect m1 $cx0 [expr {$y + $blo - 0.1}] $cx1 [expr {$y + $thi + 0.1}]
+            rect via1 [expr {$cx0 + 0.02}] [expr {$y + $tlo + 0.07}] [expr {$cx1 - 0.02}] [expr {$y + $thi - 0.07}]
+        }
+
+        # dummies, shorted to the guard ring
+        set dx [expr {$hd + 0.7 + 0.625}]
+        foreach {name x outer} [list xdl_$r [expr {-$dx}] -5.1 xdr_$r [expr {$xr + $dx}] [expr {$xr + 5.1}]] {
+            fet $name sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 $x $y
+            band $name all [expr {-$band_out}] $band_out 0.1
+            set edge [lindex [strips $name] [expr {$outer < 0 ? 0 : 2}]]
+            foreach half {top bottom} {
+                gate_bar $name $half $outer [expr {$x - ($outer - $x) / abs($outer - $x) * 0.45}]
+                gate_to_strip $name $edge $half
+            }
+        }
+
+        # gate tracks, source lanes and tank straps of the row
+        lassign $track(P) tlo thi
+        rect m2 -6.6 [expr {$y + $tlo}] [expr {$xr + 3.0}] [expr {$y + $thi}]
+        lassign $track(N) tlo thi
+        rect m2 -3.0 [expr {$y + $tlo}] [expr {$xr + 6.6}] [expr {$y + $thi}]
+        rect m3 -9.5 [expr {$y - $lane_out}] [expr {$xr + 1.5}] [expr {$y - $lane_in}]
+        rect m3 -1.5 [expr {$y + $lane_in}] [expr {$xr + 9.5}] [expr {$y + $lane_out}]
+        rect m5 -10.5 [expr {$y + 0.8}] [expr {$xr + 1.5}] [expr {$y + $hw + 0.5}]
+        rect m5 -1.5 [expr {$y - $hw - 0.5}] [expr {$xr + 10.5}] [expr {$y - 0.8}]
+
+        # substrate taps between rows hold every drain within the latch-up distance
+        if {$r < $s(rows) - 1} {
+            tap_line -5.0 [expr {$xr + 5.0}] [expr {$y + $rp / 2.0 + 0.75}]
+        }
+    }
+    set ring_lo [expr {-$hw - 1.4}]
+    set ring_hi [expr {$ytop + $hw + 2.4}]
+    ring ptap -5.0 $ring_lo [expr {$xr + 5.0}] $ring_hi
+
+    # C1, top plate on the drain
+    set h1 [expr {$s(c1_side) / 2.0}]
+    set c1_pitch [expr {$s(c1_side) + 3.0}]
+    set c1_rows [expr {($s(c1_plates) + 1) / 2}]
+    set inner [expr {-9.5 - $h1 - 0.93}]
+    set c1_lo [expr {$ymid - ($c1_rows - 1) / 2.0 * $c1_pitch - $h1 - 0.2}]
+    set c1_hi [expr {$ymid + ($c1_rows - 1) / 2.0 * $c1_pitch + $h1 + 0.2}]
+    for {set k 0} {$k < $s(c1_plates)} {incr k} {
+        set x [expr {$inner - ($k % 2) * $c1_pitch}]
+        set y [expr {$ymid + ($k / 2 - ($c1_rows - 1) / 2.0) * $c1_pitch}]
+        mim xc1p[expr {$k + 1}] $s(c1_side) $x $y
+        mim_top_up xc1p[expr {$k + 1}]
+        mim xc1n[expr {$k + 1}] $s(c1_side) [expr {$xr - $x}] $y h
+        mim_top_up xc1n[expr {$k + 1}]
+    }
+    set outer [expr {$inner - $c1_pitch - $h1 - 0.93}]
+    rect m3 $outer $c1_lo -9.5 $c1_hi
+    rect m3 [expr {$xr - $outer}] $c1_lo [expr {$xr + 9.5}] $c1_hi
+    set band [expr {$h1 - 0.495}]
+    set c1_m5 [expr {($c1_rows - 1) / 2.0 * $c1_pitch + $band}]
+    for {set k 0} {$k < $c1_rows} {incr k} {
+        set y [expr {$ymid + ($k - ($c1_rows - 1) / 2.0) * $c1_pitch}]
+        rect m5 [expr {$outer + 1.0}] [expr {$y - $band}] -6.0 [expr {$y + $band}]
+        rect m5 [expr {$xr - $outer - 1.0}] [expr {$y - $band}] [expr {$xr + 6.0}] [expr {$y + $band}]
+    }
+
+    # Spines
+    set ybot [expr {min($c1_lo, -$lane_out)}]
+    rect m5 -10.5 [expr {$ymid - $c1_m5}] -6.0 [expr {max($ymid + $c1_m5, $ytop + $hw + 0.5)}]
+    rect m5 [expr {$xr + 6.0}] [expr {min($ymid - $c1_m5, -$hw - 0.5)}] [expr {$xr + 10.5}] [expr {$ymid + $c1_m5}]
+    pin TANKP m5 -10.5 [expr {$ymid - 1.0}] -6.0 [expr {$ymid + 1.0}]
+    pin TANKN m5 [expr {$xr + 6.0}] [expr {$ymid - 1.0}] [expr {$xr + 10.5}] [expr {$ymid + 1.0}]
+
+    # C2 below the array, with its own pair of buses
+    set h2 [expr {$s(c2_side) / 2.0}]
+    set c2y [expr {min($ring_lo, $c1_lo) - 3.0 - $h2 - 0.2}]
+    set c2x [expr {$xm - $h2 - 0.93 - 1.0}]
+    mim xc2a $s(c2_side) $c2x $c2y
+    mim xc2b $s(c2_side) [expr {$xr - $c2x}] $c2y h
+    set base [expr {$c2y - $h2 - 0.2}]
+    set sp_bus [list [expr {$base - 1.5}] [expr {$base - 0.9}]]
+    set sn_bus [list [expr {$base - 2.8}] [expr {$base - 2.2}]]
+    set tab [list [expr {$c2x + $h2 - 1.4}] [expr {$c2x + $h2 + 0.4}]]
+
+    # SP spine: lanes, C1, C2A top plate, SP bus
+    lassign $sp_bus lo hi
+    rect m3 -9.5 $lo -7.0 [expr {$ytop - $lane_in}]
+    rect via2 -9.3 [expr {$lo + 0.1}] -7.2 [expr {$hi - 0.1}]
+    rect m2 -9.5 $lo [expr {$xr - [lindex $tab 0]}] $hi
+    lassign [mim_get xc2a top] tx0 ty0 tx1 ty1
+    stack 3 4 -9.2 [expr {$c2y - 1.0}] -7.3 [expr {$c2y + 1.0}]
+    rect m4 -9.3 [expr {$c2y - 1.1}] [expr {$tx0 + 1.0}] [expr {$c2y + 1.1}]
+    pin SP m3 -9.5 [expr {$ymid - 1.0}] -7.0 [expr {$ymid + 1.0}]
+
+    # SN spine, the mirror image, on the lower bus
+    lassign $sn_bus lo hi
+    rect m3 [expr {$xr + 7.0}] $lo [expr {$xr + 9.5}] [expr {$ytop + $lane_out}]
+    rect via2 [expr {$xr + 7.2}] [expr {$lo + 0.1}] [expr {$xr + 9.3}] [expr {$hi - 0.1}]
+    rect m2 [lindex $tab 0] $lo [expr {$xr + 9.5}] $hi
+    stack 3 4 [expr {$xr + 7.3}] [expr {$c2y - 1.0}] [expr {$xr + 9.2}] [expr {$c2y + 1.0}]
+    rect m4 [expr {$xr - $tx0 - 1.0}] [expr {$c2y - 1.1}] [expr {$xr + 9.3}] [expr {$c2y + 1.1}]
+    pin SN m3 [expr {$xr + 7.0}] [expr {$ymid - 1.0}] [expr {$xr + 9.5}] [expr {$ymid + 1.0}]
+
+    # bottom plates reach the far side's bus
+    lassign $tab ax0 ax1
+    rect m3 $ax0 [expr {$base + 0.5}] $ax1 [lindex $sn_bus 0]
+    rect via2 [expr {$ax0 + 0.2}] [expr {[lindex $sn_bus 0] + 0.1}] [expr {$ax1 - 0.2}] [expr {[lindex $sn_bus 1] - 0.1}]
+    rect m3 [expr {$xr - $ax1}] [expr {$base + 0.5}] [expr {$xr - $ax0}] [lindex $sp_bus 0]
+    rect via2 [expr {$xr - $ax1 + 0.2}] [expr {[lindex $sp_bus 0] + 0.1}] [expr {$xr - $ax0 - 0.2}] [expr {[lindex $sp_bus 1] - 0.1}]
+
+    # Gate bypass above the array
+    set hb [expr {$s(bypass_side) / 2.0}]
+    set base [expr {max($ring_hi, $c1_hi) + 1.5}]
+    set gn_bus [list $base [expr {$base + 0.6}]]
+    set gp_bus [list [expr {$base + 1.2}] [expr {$base + 1.8}]]
+    set cgy [expr {$base + 3.0 + $hb + 0.2}]
+    set cgx [expr {$xm - $hb - 0.93 - 1.0}]
+    mim xcga $s(bypass_side) $cgx $cgy
+    mim xcgb $s(bypass_side) [expr {$xr - $cgx}] $cgy h
+    set left [expr {$cgx - $hb - 0.93}]
+    set xrg [expr {$left - 2.5}]
+    set tab [list [expr {$cgx + $hb - 3.0}] [expr {$cgx + $hb - 1.0}]]
+
+    # GP: gate track spine, upper bus, CGA top plate, CGB bottom plate
+    lassign $track(P) tlo thi
+    rect m2 -6.6 $tlo -6.1 [lindex $gp_bus 1]
+    lassign $gp_bus lo hi
+    rect m2 [expr {$xrg - 0.5}] $lo [expr {$xr - [lindex $tab 0]}] $hi
+    stack 2 4 [expr {$left - 1.2}] [expr {$lo + 0.1}] [expr {$left - 0.4}] [expr {$hi - 0.1}]
+    lassign [mim_get xcga top] tx0 ty0 tx1 ty1
+    rect m4 [expr {$left - 1.3}] $lo [expr {$tx0 + 1.0}] [expr {$cgy + 1.0}]
+
+    # GN, the mirror image on the lower bus
+    lassign $track(N) tlo thi
+    rect m2 [expr {$xr + 6.1}] $tlo [expr {$xr + 6.6}] [lindex $gn_bus 1]
+    lassign $gn_bus lo hi
+    rect m2 [lindex $tab 0] $lo [expr {$xr - $xrg + 0.5}] $hi
+    stack 2 4 [expr {$xr - $left + 0.4}] [expr {$lo + 0.1}] [expr {$xr - $left + 1.2}] [expr {$hi - 0.1}]
+    rect m4 [expr {$xr - $tx0 - 1.0}] $lo [expr {$xr - $left + 1.3}] [expr {$cgy + 1.0}]
+
+    lassign $tab ax0 ax1
+    set cg_base [expr {$cgy - $hb - 0.2}]
+    rect m3 $ax0 [expr {$cg_base + 0.5}] $ax1 [lindex $gn_bus 0]
+    rect via2 [expr {$ax0 + 0.2}] [expr {[lindex $gn_bus 0] + 0.1}] [expr {$ax1 - 0.2}] [expr {[lindex $gn_bus 1] - 0.1}]
+    rect m3 [expr {$xr - $ax1}] [expr {$cg_base + 0.5}] [expr {$xr - $ax0}] [lindex $gp_bus 0]
+    rect via2 [expr {$xr - $ax1 + 0.2}] [expr {[lindex $gp_bus 0] + 0.1}] [expr {$xr - $ax0 - 0.2}] [expr {[lindex $gp_bus 1] - 0.1}]
+
+    # Gate resistors from VG
+    set ry [expr {[lindex $gp_bus 1] + 1.0 + $s(gate_res_l) / 2.0 + 2.05}]
+    foreach {name x bus} [list xrgp $xrg $gp_bus xrgn [expr {$xr - $xrg}] $gn_bus] {
+        lassign [poly_res $name $s(gate_res_l) $x $ry] upper lower
+        lassign $lower px0 py0 px1 py1
+        rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
+        rect m2 [expr {$x - 0.5}] [lindex $bus 0] [expr {$x + 0.5}] [expr {$py0 + 0.7}]
+        set vg_pad($name) $upper
+    }
+
+    # VG replica
+    set yn [expr {max($cgy + $hb + 0.2, [lindex $vg_pad(xrgp) 3]) + 6.0}]
+    set yp [expr {$yn + 12.0}]
+    set mbw [expr {$s(mb1_w) / $s(mb1_nf)}]
+    fet xmb1 sky130_fd_pr__nfet_01v8 $mbw $s(mb_l) $s(mb1_nf) [expr {$xm - 3.5}] $yn
+    fet xmr sky130_fd_pr__nfet_01v8 [expr {$s(mr_w) / $s(mr_nf)}] $s(mr_l) $s(mr_nf) [expr {$xm + 3.5}] $yn
+    fet xmb2 sky130_fd_pr__pfet_01v8 $s(mbp_w) $s(mb_l) 1 [expr {$xm - 2.5}] $yp
+    fet xmb3 sky130_fd_pr__pfet_01v8 $s(mbp_w) $s(mb_l) 1 [expr {$xm + 2.5}] $yp
+    set hn [expr {max($mbw, $s(mr_w) / $s(mr_nf)) / 2.0}]
+    set hp [expr {$s(mbp_w) / 2.0}]
+
+    # NMOS: sources low, drains high; MR is the diode, gate bars tied to its drain band
+    set b1 [band xmb1 1 0.5 [expr {$mbw / 2.0 - 0.05}]]
+    band xmb1 0 [expr {-$mbw / 2.0 + 0.05}] -0.5
+    set mr_hw [expr {$s(mr_w) / $s(mr_nf) / 2.0}]
+    set mrd [band xmr 1 0.5 [expr {$mr_hw - 0.05}]]
+    set mrs [band xmr 0 [expr {-$mr_hw + 0.05}] -0.5]
+    set mr_half [diff_half xmr]
+    set mcx0 [expr {$xm + 3.5 + $mr_half + 0.2}]
+    gate_bar xmr top [expr {$xm + 3.5 - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
+    gate_bar xmr bottom [expr {$xm + 3.5 - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
+    lassign [pad_range xmr bottom] blo bhi
+    lassign [pad_range xmr top] tlo thi
+    rect m1 $mcx0 [expr {$yn + $blo - 0.1}] [expr {$mcx0 + 0.3}] [expr {$yn + $thi + 0.1}]
+    rect via1 [expr {$mcx0 + 0.02}] [expr {$yn + 0.7}] [expr {$mcx0 + 0.28}] [expr {$yn + 1.2}]
+    rect m2 [lindex $mrd 0] [expr {$yn + 0.6}] [expr {$mcx0 + 0.4}] [expr {$yn + 1.3}]
+    set mb1_half [diff_half xmb1]
+    set nb_bar [gate_bar xmb1 bottom [expr {$xm - 3.5 - $mb1_half - 1.0}] [expr {$xm - 3.5 + $mb1_half - 0.145}] 0.2]
+    pin NB m1 {*}$nb_bar
+
+    # PMOS: sources low to VDD, drains high; both gates on PB through the top bars
+    set p2d [band xmb2 1 0.5 [expr {$hp - 0.05}]]
+    set p2s [band xmb2 0 [expr {-$hp + 0.05}] -0.5]
+    set p3d [band xmb3 1 0.5 [expr {$hp - 0.05}]]
+    set p3s [band xmb3 0 [expr {-$hp + 0.05}] -0.5]
+    set pbar [gate_bar xmb2 top [expr {$xm - 2.5 - 0.6}] [expr {$xm + 2.5 + 0.6}] 0.2]
+    rect via1 [expr {$xm - 2.5 - 0.55}] [expr {[lindex $pbar 1] + 0.04}] [expr {$xm - 2.5 - 0.29}] [expr {[lindex $pbar 3] - 0.04}]
+    rect m2 [expr {$xm - 2.5 - 0.6}] [lindex $p2d 1] [lindex $p2d 2] [lindex $p2d 3]
+    rect m2 [expr {$xm - 2.5 - 0.6}] [lindex $p2d 1] [expr {$xm - 2.5 - 0.24}] [lindex $pbar 3]
+
+    # PB down to MB1's drain, on met3 outside the well ring
+    set pb_x [expr {$xm - 2.5 - 0.6}]
+    stack 2 3 [expr {$pb_x + 0.05}] [expr {[lindex $pbar 3] - 0.35}] [expr {$pb_x + 0.35}] [expr {[lindex $pbar 3] - 0.05}] 0.05
+    rect m3 [expr {$xm - 8.0}] [expr {[lindex $pbar 3] - 0.4}] [expr {$pb_x + 0.4}] [expr {[lindex $pbar 3]}]
+    rect m3 [expr {$xm - 8.0}] [lindex $b1 3] [expr {$xm - 7.4}] [lindex $pbar 3]
+    rect m3 [expr {$xm - 8.0}] [lindex $b1 3] [expr {$xm - 3.25}] [expr {[lindex $b1 3] + 0.6}]
+    stack 2 3 [expr {$xm - 3.7}] [expr {[lindex $b1 3] - 0.45}] [expr {$xm - 3.3}] [expr {[lindex $b1 3] - 0.05}] 0.05
+    rect m3 [expr {$xm - 3.75}] [expr {[lindex $b1 3] - 0.5}] [expr {$xm - 3.25}] [expr {[lindex $b1 3] + 0.6}]
+
+    # VG: MB3 drain down to MR's drain, then out to both gate resistors and the decoupling cap
+    set vg_x [expr {$xm + 2.5 + 1.0}]
+    rect m2 [lindex $p3d 0] [lindex $p3d 1] [expr {$vg_x + 0.6}] [lindex $p3d 3]
+    stack 2 3 $vg_x [lindex $p3d 1] [expr {$vg_x + 0.5}] [lindex $p3d 3] 0.05
+    rect m3 $vg_x [lindex $mrd 1] [expr {$vg_x + 0.5}] [lindex $p3d 3]
+    stack 2 3 $vg_x [expr {[lindex $mrd 1] + 0.1}] [expr {$vg_x + 0.5}] [expr {[lindex $mrd 3] - 0.1}] 0.05
+    set vg_y [expr {$yn - $hn - 5.0}]
+    rect m3 [expr {$vg_x + 1.2}] $vg_y [expr {$vg_x + 1.8}] [lindex $mrd 3]
+    rect m3 $vg_x [expr {[lindex $mrd 3] - 0.6}] [expr {$vg_x + 1.8}] [lindex $mrd 3]
+    rect m3 [expr {$xrg - 0.5}] [expr {$vg_y - 0.6}] [expr {$xr - $xrg + 0.5}] $vg_y
+    foreach name {xrgp xrgn} {
+        lassign $vg_pad($name) px0 py0 px1 py1
+        stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+        rect m3 [expr {$px0 - 0.1}] [expr {$vg_y - 0.6}] [expr {$px1 + 0.1}] $py1
+    }
+    set hv [expr {$s(vg_cap_side) / 2.0}]
+    set cvx [expr {$xm + 8.0 + $hv + 0.93}]
+    set cvy [expr {$vg_y + 2.0 + $hv + 0.2}]
+    mim xcvg $s(vg_cap_side) $cvx $cvy
+    rect m3 [expr {$vg_x + 1.2}] [lindex $mrd 3] [expr {$vg_x + 1.8}] [expr {$cvy + 0.6}]
+    lassign [mim_get xcvg top] tx0 ty0 tx1 ty1
+    stack 3 4 [expr {$vg_x + 1.3}] [expr {$cvy - 0.5}] [expr {$vg_x + 1.7}] [expr {$cvy + 0.5}] 0.05
+    rect m4 [expr {$vg_x + 1.2}] [expr {$cvy - 0.6}] [expr {$tx0 + 1.0}] [expr {$cvy + 0.6}]
+
+    # VH resistor to the left, MR source to its top
+    set rhx [expr {$xrg - 3.0}]
+    set rhy [expr {$yn + 2.0 - $s(vh_res_l) / 2.0 - 2.05}]
+    lassign [poly_res xrh $s(vh_res_l) $rhx $rhy] rh_top rh_bottom
+    lassign $rh_top px0 py0 px1 py1
+    stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+    stack 2 3 [expr {[lindex $mrs 0] + 0.1}] [expr {[lindex $mrs 1] + 0.1}] [expr {[lindex $mrs 0] + 0.5}] [expr {[lindex $mrs 3] - 0.1}] 0.05
+    set vh_y [expr {[lindex $mrs 1] - 2.0}]
+    rect m3 [expr {[lindex $mrs 0]}] $vh_y [expr {[lindex $mrs 0] + 0.6}] [lindex $mrs 3]
+    rect m3 [expr {$px0 - 0.1}] [expr {$vh_y - 0.6}] [expr {[lindex $mrs 0] + 0.6}] $vh_y
+    rect m3 [expr {$px0 - 0.1}] [expr {$vh_y - 0.6}] [expr {$px1 + 0.1}] $py1
+
+    # replica wells and rings
+    set nx0 [expr {$xm - 6.5}]
+    set nx1 [expr {$xm + 6.0}]
+    ring ptap $nx0 [expr {$yn - $hn - 1.6}] $nx1 [expr {$yn + $hn + 1.6}]
+    set px0 [expr {$xm - 5.0}]
+    set px1 [expr {$xm + 5.0}]
+    set pr_lo [expr {$yp - $hp - 1.4}]
+    set pr_hi [expr {$yp + $hp + 1.8}]
+    rect nwell [expr {$px0 - 0.5}] [expr {$pr_lo - 0.5}] [expr {$px1 + 0.5}] [expr {$pr_hi + 0.5}]
+    ring ntap $px0 $pr_lo $px1 $pr_hi
+    foreach band_box [list $p2s $p3s] {
+        lassign $band_box bx0 by0 bx1 by1
+        rect m2 $bx0 $pr_lo $bx1 $by1
+        rect via1 [expr {$bx0 + 0.1}] [expr {$pr_lo - 0.13}] [expr {$bx1 - 0.1}] [expr {$pr_lo + 0.13}]
+    }
+    pin VDD m1 [expr {$px0 - 0.145}] [expr {$pr_hi - 0.145}] [expr {$px1 + 0.145}] [expr {$pr_hi + 0.145}]
+
+    # VSS: replica ring, MB1 sources, VH resistor and decoupling cap bottom to the pair's ring
+    set s1 [band xmb1 0 [expr {-$mbw / 2.0 + 0.05}] -0.5]
+    set nr_lo [expr {$yn - $hn - 1.6}]
+    rect m2 [lindex $s1 0] $nr_lo [expr {[lindex $s1 0] + 0.6}] [lindex $s1 3]
+    rect via1 [expr {[lindex $s1 0] + 0.07}] [expr {$nr_lo - 0.13}] [expr {[lindex $s1 0] + 0.53}] [expr {$nr_lo + 0.13}]
+    lassign $rh_bottom px0 py0 px1 py1
+    stack 1 2 [expr {$px0 + 0.02}] [expr {$py0 + 0.1}] [expr {$px1 - 0.02}] [expr {$py0 + 0.6}] 0.05
+    set vss_x [expr {$xm - 0.3}]
+    rect m1 $vss_x $ring_hi [expr {$vss_x + 0.6}] $nr_lo
+    rect m2 [expr {$px0 - 0.1}] [expr {$py0}] [expr {$vss_x + 0.6}] [expr {$py0 + 0.7}]
+    rect via1 [expr {$vss_x + 0.17}] [expr {$py0 + 0.1}] [expr {$vss_x + 0.43}] [expr {$py0 + 0.6}]
+    lassign [mim_get xcvg bottom] bx0 by0 bx1 by1
+    stack 2 3 [expr {$bx1 - 1.2}] [expr {$by0 - 1.0}] [expr {$bx1 - 0.6}] [expr {$by0 - 0.5}] 0.05
+    rect m3 [expr {$bx1 - 1.3}] [expr {$by0 - 1.1}] [expr {$bx1 - 0.5}] [expr {$by0 + 0.5}]
+    rect m2 [expr {$vss_x}] [expr {$by0 - 1.1}] [expr {$bx1 - 0.5}] [expr {$by0 - 0.4}]
+    rect via1 [expr {$vss_x + 0.17}] [expr {$by0 - 1.0}] [expr {$vss_x + 0.43}] [expr {$by0 - 0.5}]
+    pin VSS m1 -5.145 [expr {$ymid - 1.0}] -4.855 [expr {$ymid + 1.0}]
+}
+
+
+# OUTPUT
+drc off
+units internal
+snap internal
+file mkdir build/layout
+foreach cell $env(LAYOUT_CELLS) {
+    draw_$cell
+    select top cell
+    gds write build/layout/yerva_$cell.gds
+}
+quit -noprompt
