@@ -21,7 +21,7 @@ array set tail_dac {
     switch_finger 4   switch_l 0.15
     ref_p_w 20   ref_p_nf 5
     nt_cap_side 40
-    rows 7
+    rows 6
 }
 
 # CAP BANK SIZES
@@ -37,7 +37,15 @@ proc um {x} {
     return [expr {round($x * 200.0)}]
 }
 
+# Magic silently draws no cut in a contact box under its minimum, so such a box is an error here.
+array set contact_min {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18 psc 0.17 nsc 0.17}
+
 proc rect {layer x0 y0 x1 y1} {
+    global contact_min
+    if {[info exists contact_min($layer)] &&
+            (abs($x1 - $x0) < $contact_min($layer) - 1e-6 || abs($y1 - $y0) < $contact_min($layer) - 1e-6)} {
+        error "$layer box $x0 $y0 $x1 $y1 is under the minimum of $contact_min($layer) um"
+    }
     box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
         [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
@@ -584,13 +592,316 @@ proc draw_colpitts {} {
 }
 
 
+# YERVA_TAIL_DAC
+# Common-centroid order: each pair of points mirrored through the centre takes one net, except the
+# odd base and bit-0 units, which pair the two sides. Pair kinds are dealt in proportion, so every
+# weight spreads over the whole array.
+proc dac_order {base bits rows cols} {
+    set kinds {}
+    foreach net [concat B [lrange {0 1 2 3 4 5 6 7} 0 [expr {[llength $bits] - 1}]]] count [concat $base $bits] {
+        foreach side {P N} {
+            if {$count / 2 > 0} {
+                lappend kinds [list $side$net $side$net] [expr {$count / 2}]
+            }
+        }
+        if {$count % 2} {
+            lappend kinds [list P$net N$net] 1
+        }
+    }
+    set points {}
+    set half [expr {$rows * $cols / 2}]
+    for {set k 0} {$k < $half} {incr k} {
+        set r [expr {$k / $cols}]
+        set c [expr {$k % $cols}]
+        set distance [expr {hypot($r - ($rows - 1) / 2.0, $c - ($cols - 1) / 2.0)}]
+        lappend points [list $distance $r $c]
+    }
+    set points [lsort -real -index 0 $points]
+    foreach {kind count} $kinds {
+        set used($kind) 0
+    }
+    set order {}
+    foreach point $points {
+        set best {}
+        foreach {kind count} $kinds {
+            if {$used($kind) >= $count} {
+                continue
+            }
+            set share [expr {($used($kind) + 0.5) / $count}]
+            if {$best eq {} || $share < $best_share} {
+                set best $kind
+                set best_share $share
+            }
+        }
+        incr used($best)
+        lassign $point distance r c
+        lassign $best first second
+        lappend order $r $c $first [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}] $second
+    }
+    return $order
+}
+
+proc draw_tail_dac {} {
+    global tail_dac
+    array set s [array get tail_dac]
+    new_cell yerva_tail_dac
+
+    set uw [expr {$s(unit_w) / double($s(unit_nf))}]
+    set hw [expr {$uw / 2.0}]
+    set total [expr {2 * ($s(base_units) + [tcl::mathop::+ {*}$s(bits)])}]
+    if {$total % $s(rows) != 0} {
+        error "$total sink units do not fill $s(rows) rows"
+    }
+    set cols [expr {$total / $s(rows)}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) 0 0
+    set hd [diff_half probe]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 0 0
+    set hdd [diff_half probe]
+    set cp [expr {ceil((2.0 * $hd + 0.6) * 100.0) / 100.0}]
+    set rp [expr {2.0 * $hw + 8.2}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) 0 0
+    set xr [expr {($cols - 1) * $cp}]
+    set xm [expr {$xr / 2.0}]
+    set ytop [expr {($s(rows) - 1) * $rp}]
+    set dx [expr {$hd + 0.6 + $hdd}]
+    set ring_x [expr {$dx + $hdd + 1.2}]
+    set ring_lo [expr {-$hw - 7.4}]
+    set ring_hi [expr {$ytop + $hw + 1.8}]
+    set nets {PB P0 P1 P2 P3 NB N0 N1 N2 N3}
+    set bit_count [llength $s(bits)]
+    for {set t 0} {$t < 5} {incr t} {
+        set spine($t) [expr {-($ring_x + 2.0 + 1.2 * $t)}]
+        set spine([expr {$t + 5}]) [expr {$xr - $spine($t)}]
+    }
+
+    # Sink array
+    foreach {r c net} [dac_order $s(base_units) $s(bits) $s(rows) $cols] {
+        set unit($r,$c) $net
+    }
+    for {set r 0} {$r < $s(rows)} {incr r} {
+        set y [expr {$r * $rp}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set x [expr {$c * $cp}]
+            set net $unit($r,$c)
+            set name xmt[string tolower $net]_${r}_$c
+            fet $name sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) $x $y
+            band $name 0 [expr {-$hw + 0.05}] -0.55
+            band $name 1 0.55 [expr {$hw - 0.05}]
+
+            # drain down to the net's track in the channel under the row
+            set t [lsearch $nets $net]
+            set tlo [expr {$y - $hw - 1.3 - 0.6 * $t}]
+            stack 2 3 [expr {$x - 0.5}] [expr {$y + 0.7}] [expr {$x + 0.5}] [expr {$y + $hw - 0.2}]
+            rect m3 [expr {$x - 0.5}] [expr {$tlo - 0.05}] [expr {$x + 0.5}] [expr {$y + 1.0}]
+            rect via2 [expr {$x - 0.25}] [expr {$tlo + 0.01}] [expr {$x + 0.25}] [expr {$tlo + 0.29}]
+        }
+
+        # dummies, gate tied to a stripe on the source band
+        foreach {name x} [list xdl_$r [expr {-$dx}] xdr_$r [expr {$xr + $dx}]] {
+            fet $name sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 $x $y
+            band $name all [expr {-$hw + 0.05}] -0.55 0.1
+            gate_bar $name top [expr {$x - $hdd + 0.145}] [expr {$x + $hdd - 0.145}]
+            gate_to_strip $name [lindex [strips $name] 1] top
+        }
+
+        # NT bar, source band to the ring, channel tracks
+        gate_bar xmt[string tolower $unit($r,0)]_${r}_0 top [expr {-$hd + 0.145}] [expr {$xr + $hd - 0.145}]
+        rect m2 [expr {-$ring_x}] [expr {$y - $hw + 0.05}] [expr {$xr + $ring_x}] [expr {$y - 0.55}]
+        foreach x [list [expr {-$ring_x}] [expr {$xr + $ring_x}]] {
+            rect via1 [expr {$x - 0.13}] [expr {$y - $hw + 0.2}] [expr {$x + 0.13}] [expr {$y - 0.7}]
+        }
+        for {set t 0} {$t < 10} {incr t} {
+            set thi [expr {$y - $hw - 1.0 - 0.6 * $t}]
+            if {$t < 5} {
+                rect m2 [expr {$spine($t) - 0.3}] [expr {$thi - 0.3}] [expr {$xr + $hd}] $thi
+            } else {
+                rect m2 [expr {-$hd}] [expr {$thi - 0.3}] [expr {$spine($t) + 0.3}] $thi
+            }
+            rect via2 [expr {$spine($t) - 0.25}] [expr {$thi - 0.29}] [expr {$spine($t) + 0.25}] [expr {$thi - 0.01}]
+        }
+
+        # NT up to its met4 spine between the middle columns
+        # The stack sits on the bar itself, because the tap line above leaves no room for met1.
+        set yb [expr {$y + ([lindex [pad_range probe top] 0] + [lindex [pad_range probe top] 1] + 0.1) / 2.0}]
+        rect via1 [expr {$xm - 0.13}] [expr {$yb - 0.13}] [expr {$xm + 0.13}] [expr {$yb + 0.13}]
+        rect m2 [expr {$xm - 0.3}] [expr {$yb - 0.33}] [expr {$xm + 0.3}] [expr {$yb + 0.33}]
+        rect via2 [expr {$xm - 0.14}] [expr {$yb - 0.14}] [expr {$xm + 0.14}] [expr {$yb + 0.14}]
+        rect m3 [expr {$xm - 0.3}] [expr {$yb - 0.33}] [expr {$xm + 0.3}] [expr {$yb + 0.33}]
+        rect via3 [expr {$xm - 0.16}] [expr {$yb - 0.16}] [expr {$xm + 0.16}] [expr {$yb + 0.16}]
+        if {$r > 0} {
+            tap_line [expr {-$ring_x}] [expr {$xr + $ring_x}] [expr {$y - $hw - 7.4}]
+        }
+    }
+    ring ptap [expr {-$ring_x}] $ring_lo [expr {$xr + $ring_x}] $ring_hi
+    pin VSS m1 [expr {-$ring_x - 0.145}] [expr {$ytop / 2.0 - 1.0}] [expr {-$ring_x + 0.145}] [expr {$ytop / 2.0 + 1.0}]
+
+    # Track spines
+    set spine_lo [expr {-$hw - 1.0 - 0.6 * 9 - 0.4}]
+    for {set t 0} {$t < 10} {incr t} {
+        rect m3 [expr {$spine($t) - 0.3}] $spine_lo [expr {$spine($t) + 0.3}] [expr {$ytop - $hw - 0.95}]
+    }
+
+    # Switch columns, one switch per row beside its spine
+    set sf $s(switch_finger)
+    set nfs [concat $s(base_units) $s(bits)]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $sf $s(switch_l) [tcl::mathfunc::max {*}$nfs] 0 0
+    set sh [diff_half probe]
+    set xsw [expr {$spine(4) - 0.3 - 2.5 - $sh - 0.5}]
+    set xsp [expr {$xsw - $sh - 2.0}]
+    set controls [concat TAILON [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [expr {$bit_count - 1}]] {string cat D $k}]]
+    foreach side {P N} mirror {0 1} {
+        set sp_x [expr {$mirror ? $xr - $xsp : $xsp}]
+        for {set k 0} {$k <= $bit_count} {incr k} {
+            set y [expr {$k * $rp}]
+            set x [expr {$mirror ? $xr - $xsw : $xsw}]
+            set name xst[string tolower $side][string tolower [lindex {B 0 1 2 3 4 5 6 7} $k]]
+            set nf [lindex $nfs $k]
+            fet $name sky130_fd_pr__nfet_01v8 $sf $s(switch_l) $nf $x $y
+            set half [diff_half $name]
+            set t [expr {$k + ($mirror ? 5 : 0)}]
+
+            # tail side to its spine, SP side out to the SP spine
+            set tb [band $name 0 [expr {-$hw + 0.05}] -0.55]
+            set sb [band $name 1 0.55 [expr {$hw - 0.05}]]
+            rect m2 [lindex $tb 0] [lindex $tb 1] [expr {$spine($t) + ($mirror ? -0.3 : 0.3)}] [lindex $tb 3]
+            rect via2 [expr {$spine($t) - 0.25}] [expr {[lindex $tb 1] + 0.1}] [expr {$spine($t) + 0.25}] [expr {[lindex $tb 3] - 0.1}]
+            rect m2 [expr {$sp_x + ($mirror ? 0.3 : -0.3)}] [lindex $sb 1] [lindex $sb 2] [lindex $sb 3]
+            rect via2 [expr {$sp_x - 0.25}] [expr {[lindex $sb 1] + 0.1}] [expr {$sp_x + 0.25}] [expr {[lindex $sb 3] - 0.1}]
+
+            # gate: both bars, joined on the inner side, then out to the control column
+            set sign [expr {$mirror ? -1 : 1}]
+            set cx0 [expr {$x + $sign * ($half + 0.135)}]
+            set cx1 [expr {$x + $sign * ($half + 0.435)}]
+            gate_bar $name top [expr {$x - $sign * ($half - 0.145)}] $cx1
+            gate_bar $name bottom [expr {$x - $sign * ($half - 0.145)}] $cx1
+            lassign [pad_range $name bottom] blo bhi
+            rect m1 $cx0 [expr {$y + $blo - 0.1}] $cx1 [expr {$y + $hw + 1.1}]
+            rect via1 [expr {min($cx0, $cx1) + 0.02}] [expr {$y + $hw + 0.67}] [expr {max($cx0, $cx1) - 0.02}] [expr {$y + $hw + 0.93}]
+            set gx [expr {$xsp - 1.5 - 1.0 * $k}]
+            if {$mirror} {
+                set gx [expr {$xr - $gx}]
+            }
+            rect m2 $gx [expr {$y + $hw + 0.6}] $cx1 [expr {$y + $hw + 1.0}]
+            set yc [expr {$ring_hi + 2.0 + 1.0 * $k}]
+            stack 2 3 [expr {$gx - 0.2}] [expr {$y + $hw + 0.64}] [expr {$gx + 0.2}] [expr {$y + $hw + 0.96}] 0.04
+            rect m3 [expr {$gx - 0.25}] [expr {$y + $hw + 0.6}] [expr {$gx + 0.25}] [expr {$yc + 0.5}]
+            stack 3 4 [expr {$gx - 0.2}] [expr {$yc + 0.05}] [expr {$gx + 0.2}] [expr {$yc + 0.45}] 0.05
+            if {!$mirror} {
+                set gxl($k) $gx
+            } else {
+                rect m4 [expr {$gxl($k) - 0.25}] $yc [expr {$gx + 0.25}] [expr {$yc + 0.5}]
+                pin [lindex $controls $k] m4 [expr {$gxl($k) - 0.25}] $yc [expr {$gxl($k) + 0.75}] [expr {$yc + 0.5}]
+            }
+        }
+        rect m3 [expr {$sp_x - 0.3}] [expr {-$hw - 0.5}] [expr {$sp_x + 0.3}] [expr {$bit_count * $rp + $hw + 0.5}]
+        pin S$side m3 [expr {$sp_x - 0.3}] -0.5 [expr {$sp_x + 0.3}] 0.5
+        set wx0 [expr {$xsw - $sh - 1.0}]
+        set wx1 [expr {$xsw + $sh + 1.45}]
+        if {$mirror} {
+            lassign [list [expr {$xr - $wx1}] [expr {$xr - $wx0}]] wx0 wx1
+        }
+        ring ptap $wx0 [expr {-$hw - 2.0}] $wx1 [expr {$bit_count * $rp + $hw + 2.0}]
+    }
+
+    # Local reference under the array: MRS and MRD beside each other, PMOS pair below
+    set yn [expr {$ring_lo - 6.0}]
+    set yp [expr {$yn - 12.0}]
+    set xs [expr {$xm - $hd - 0.3}]
+    set xd [expr {$xm + $hd + 0.3}]
+    fet xmrs sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) $xs $yn
+    fet xmrd sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) $xd $yn
+    set rdx [expr {2.0 * $hd + 0.9 + $hdd}]
+    set ref_lo [expr {$yn - $hw - 1.6}]
+    set ref_hi [expr {$yn + $hw + 1.6}]
+    set ref_x [expr {$rdx + $hdd + 3.5}]
+    foreach {name x} [list xdrl [expr {$xm - $rdx}] xdrr [expr {$xm + $rdx}]] {
+        fet $name sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 $x $yn
+        band $name all [expr {-$hw + 0.05}] -0.55 0.1
+        gate_bar $name top [expr {$x - $hdd + 0.145}] [expr {$x + $hdd - 0.145}]
+        gate_to_strip $name [lindex [strips $name] 1] top
+    }
+    foreach name {xmrs xmrd} {
+        band $name 0 [expr {-$hw + 0.05}] -0.55
+    }
+    rect m2 [expr {$xm - $ref_x}] [expr {$yn - $hw + 0.05}] [expr {$xm + $ref_x}] [expr {$yn - 0.55}]
+    foreach x [list [expr {$xm - $ref_x}] [expr {$xm + $ref_x}]] {
+        rect via1 [expr {$x - 0.13}] [expr {$yn - $hw + 0.2}] [expr {$x + 0.13}] [expr {$yn - 0.7}]
+    }
+    set rs_d [band xmrs 1 0.55 [expr {$hw - 0.05}]]
+    set rd_d [band xmrd 1 0.55 [expr {$hw - 0.05}]]
+    set nb_bar [gate_bar xmrs top [expr {$xs - $hd + 0.145}] [expr {$xs + $hd - 0.145}]]
+    pin NB m1 {*}$nb_bar
+    set nt_bar [gate_bar xmrd top [expr {$xd - $hd + 0.145}] [expr {$xd + $hd - 0.145}]]
+    rect via1 [expr {$xd - 0.13}] [expr {[lindex $nt_bar 1] + 0.035}] [expr {$xd + 0.13}] [expr {[lindex $nt_bar 3] - 0.035}]
+    rect m2 [expr {$xd - 0.3}] [lindex $rd_d 1] [expr {$xd + 0.3}] [lindex $nt_bar 3]
+    ring ptap [expr {$xm - $ref_x}] $ref_lo [expr {$xm + $ref_x}] $ref_hi
+    rect m1 [expr {$xm - $ref_x - 0.145}] $ref_hi [expr {$xm - $ref_x + 0.145}] $ring_lo
+    rect m1 [expr {$xm - $ref_x - 0.145}] $ring_lo [expr {-$ring_x + 0.145}] [expr {$ring_lo + 0.29}]
+
+    set pw [expr {$s(ref_p_w) / double($s(ref_p_nf))}]
+    set hpw [expr {$pw / 2.0}]
+    fet_dims probe sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) 0 0
+    set hp [diff_half probe]
+    set xpp [expr {$xm - $hp - 0.5}]
+    set xpm [expr {$xm + $hp + 0.5}]
+    fet xmrp sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) $xpp $yp
+    fet xmrm sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) $xpm $yp
+    set ps1 [band xmrp 0 [expr {-$hpw + 0.05}] -0.55]
+    set ps2 [band xmrm 0 [expr {-$hpw + 0.05}] -0.55]
+    set pd1 [band xmrp 1 0.55 [expr {$hpw - 0.05}]]
+    set pd2 [band xmrm 1 0.55 [expr {$hpw - 0.05}]]
+    set pr_bar [gate_bar xmrp top [expr {$xpp - $hp + 0.145}] [expr {$xpm + $hp - 0.145}]]
+    set tie [expr {[lindex [strips xmrp 1] 1]}]
+    rect via1 [expr {$tie - 0.13}] [expr {[lindex $pr_bar 1] + 0.035}] [expr {$tie + 0.13}] [expr {[lindex $pr_bar 3] - 0.035}]
+    rect m2 [expr {$tie - 0.3}] [lindex $pd1 1] [expr {$tie + 0.3}] [lindex $pr_bar 3]
+    set nw_lo [expr {$yp - $hpw - 1.4}]
+    set nw_hi [expr {$yp + $hpw + 1.8}]
+    set nw_x [expr {2.0 * $hp + 2.0}]
+    rect nwell [expr {$xm - $nw_x - 0.5}] [expr {$nw_lo - 0.5}] [expr {$xm + $nw_x + 0.5}] [expr {$nw_hi + 0.5}]
+    ring ntap [expr {$xm - $nw_x}] $nw_lo [expr {$xm + $nw_x}] $nw_hi
+    foreach band_box [list $ps1 $ps2] {
+        lassign $band_box bx0 by0 bx1 by1
+        rect m2 $bx0 $nw_lo $bx1 $by1
+        rect via1 [expr {$bx0 + 0.1}] [expr {$nw_lo - 0.13}] [expr {$bx1 - 0.1}] [expr {$nw_lo + 0.13}]
+    }
+    pin VDD m1 [expr {$xm - $nw_x - 0.145}] [expr {$nw_lo - 0.145}] [expr {$xm + $nw_x + 0.145}] [expr {$nw_lo + 0.145}]
+
+    # PR from MRP's drain up to MRS's drain
+    set prx [expr {$xm - 2.0}]
+    stack 2 3 [expr {$prx - 0.2}] [expr {[lindex $pd1 1] + 0.1}] [expr {$prx + 0.2}] [expr {[lindex $pd1 3] - 0.1}]
+    stack 2 3 [expr {$prx - 0.2}] [expr {[lindex $rs_d 1] + 0.1}] [expr {$prx + 0.2}] [expr {[lindex $rs_d 3] - 0.1}]
+    rect m3 [expr {$prx - 0.3}] [lindex $pd1 1] [expr {$prx + 0.3}] [lindex $rs_d 3]
+
+    # NT: the array spine down through MRD's drain and MRM's drain to the hold capacitor
+    set ntx [expr {$xm + 2.0}]
+    stack 2 4 [expr {$ntx - 0.2}] [expr {[lindex $rd_d 1] + 0.1}] [expr {$ntx + 0.2}] [expr {[lindex $rd_d 3] - 0.1}]
+    stack 2 3 [expr {$ntx - 0.2}] [expr {[lindex $pd2 1] + 0.1}] [expr {$ntx + 0.2}] [expr {[lindex $pd2 3] - 0.1}]
+    rect m3 [expr {$ntx - 0.3}] [lindex $pd2 1] [expr {$ntx + 0.3}] [lindex $rd_d 3]
+    rect m4 [expr {$xm - 0.5}] [lindex $rd_d 1] [expr {$xm + 0.5}] [expr {$ytop + $hw + 1.0}]
+    rect m4 [expr {$xm - 0.5}] [lindex $rd_d 1] [expr {$ntx + 0.3}] [lindex $rd_d 3]
+    set hc [expr {$s(nt_cap_side) / 2.0}]
+    set cy [expr {$nw_lo - 3.0 - $hc - 0.2}]
+    mim xcnt $s(nt_cap_side) [expr {$xm + 0.73}] $cy
+    lassign [mim_get xcnt top] tx0 ty0 tx1 ty1
+    rect m4 [expr {$xm - 0.5}] [expr {$ty1 - 1.0}] [expr {$xm + 0.5}] [lindex $rd_d 1]
+    lassign [mim_get xcnt bottom] bx0 by0 bx1 by1
+    rect m3 [expr {$bx0 + 0.2}] [expr {$by1 - 0.5}] [expr {$bx0 + 1.2}] [expr {$ref_lo + 0.2}]
+    stack 1 3 [expr {$bx0 + 0.35}] [expr {$ref_lo - 0.15}] [expr {$bx0 + 1.05}] [expr {$ref_lo + 0.15}] 0.05
+    if {$bx0 + 0.2 < $xm - $ref_x} {
+        error "hold capacitor is wider than the reference ring"
+    }
+}
+
 # OUTPUT
 drc off
 units internal
 snap internal
 file mkdir build/layout
 foreach cell $env(LAYOUT_CELLS) {
-    draw_$cell
+    if {[catch {draw_$cell} message]} {
+        puts stderr "yerva_$cell: $message"
+        exit 1
+    }
     select top cell
     gds write build/layout/yerva_$cell.gds
 }
