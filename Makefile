@@ -30,10 +30,14 @@ PYTHON_EXE ?= python3
 
 layout: $(CORE_CELLS:%=build/layout/yerva_%.gds)
 
-$(CORE_CELLS:%=build/layout/yerva_%.gds) &: layout/core.tcl
+# One Magic run per cell, because a generated cell written into a second GDS in the same run
+# loses its poly resistor marker.
+build/layout/yerva_%.gds: layout/core.tcl
 	@mkdir -p build/layout
-	LAYOUT_CELLS="$(CORE_CELLS)" magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
+	rm -f $@
+	LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/yerva_$*.log 2>&1 \
+		|| { tail -20 build/layout/yerva_$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)

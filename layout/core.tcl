@@ -892,6 +892,139 @@ proc draw_tail_dac {} {
     }
 }
 
+# YERVA_CAP_BANK
+# Bit slices are stacked on the centre line, P plates left and N plates right, and each slice's
+# gate and bias reach their inverter below on a met4 line of their own.
+proc draw_cap_bank {} {
+    global cap_bank
+    array set s [array get cap_bank]
+    new_cell yerva_cap_bank
+
+    set sf $s(switch_finger)
+    set hw [expr {$sf / 2.0}]
+    set bits [llength $s(plate_sides)]
+    set rx 6.5
+
+    # Inverters: PMOS row at the bottom in its own well, NMOS row inside the bank's ring
+    set yp 0.0
+    set yn 3.5
+    set ring_lo [expr {($yp + $yn) / 2.0}]
+    set pitch 3.0
+    for {set k 0} {$k < $bits} {incr k} {
+        set x [expr {($k - ($bits - 1) / 2.0) * $pitch}]
+        set xinv($k) $x
+        fet xip$k sky130_fd_pr__pfet_01v8 $s(inv_pw) $s(inv_l) 1 $x $yp
+        fet xin$k sky130_fd_pr__nfet_01v8 $s(inv_nw) $s(inv_l) 1 $x $yn
+        lassign [strips xin$k] left right
+
+        # gate: pads widened, joined on met2 across the ring line
+        set pbar [gate_bar xip$k top [expr {$x - 0.2}] [expr {$x + 0.2}]]
+        set nbar [gate_bar xin$k bottom [expr {$x - 0.2}] [expr {$x + 0.2}]]
+        gate_bar xip$k bottom [expr {$x - 0.2}] [expr {$x + 0.2}]
+        gate_bar xin$k top [expr {$x - 0.2}] [expr {$x + 0.2}]
+        rect via1 [expr {$x - 0.13}] [expr {[lindex $pbar 1] + 0.035}] [expr {$x + 0.13}] [expr {[lindex $pbar 3] - 0.035}]
+        rect via1 [expr {$x - 0.13}] [expr {[lindex $nbar 1] + 0.035}] [expr {$x + 0.13}] [expr {[lindex $nbar 3] - 0.035}]
+        rect m2 [expr {$x - 0.2}] [lindex $pbar 1] [expr {$x + 0.2}] [lindex $nbar 3]
+        stack 2 4 [expr {$x - 0.16}] [expr {$ring_lo - 0.16}] [expr {$x + 0.16}] [expr {$ring_lo + 0.16}] 0.1
+        pin B$k m2 [expr {$x - 0.2}] [expr {$ring_lo - 0.6}] [expr {$x + 0.2}] [expr {$ring_lo - 0.4}]
+
+        # drains joined on a met2 column to the right, sources to their taps on the left
+        foreach {name y w} [list xip$k $yp $s(inv_pw) xin$k $yn $s(inv_nw)] {
+            foreach sx [list $left $right] {
+                rect m1 [expr {$sx - 0.13}] [expr {$y - $w / 2.0}] [expr {$sx + 0.13}] [expr {$y + $w / 2.0}]
+                rect via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+            }
+            rect m2 [expr {$right - 0.13}] [expr {$y - 0.2}] [expr {$x + 1.1}] [expr {$y + 0.2}]
+            rect m2 [expr {$x - 1.1}] [expr {$y - 0.2}] [expr {$left + 0.13}] [expr {$y + 0.2}]
+        }
+        rect m2 [expr {$x + 0.7}] [expr {$yp - 0.2}] [expr {$x + 1.1}] [expr {$yn + 0.2}]
+        stack 2 4 [expr {$x + 0.74}] [expr {$ring_lo + 0.4}] [expr {$x + 1.06}] [expr {$ring_lo + 0.72}] 0.1
+        set nw_tap [expr {$yp - $s(inv_pw) / 2.0 - 1.3}]
+        rect m2 [expr {$x - 1.1}] [expr {$nw_tap - 0.2}] [expr {$x - 0.7}] [expr {$yp + 0.15}]
+        rect via1 [expr {$x - 1.03}] [expr {$nw_tap - 0.13}] [expr {$x - 0.77}] [expr {$nw_tap + 0.13}]
+        rect m2 [expr {$x - 1.1}] [expr {$ring_lo - 0.2}] [expr {$x - 0.7}] [expr {$yn + 0.15}]
+        rect via1 [expr {$x - 1.03}] [expr {$ring_lo - 0.13}] [expr {$x - 0.77}] [expr {$ring_lo + 0.13}]
+    }
+    set inv_x [expr {($bits - 1) / 2.0 * $pitch + 1.8}]
+    rect nwell [expr {-$inv_x - 0.4}] [expr {$nw_tap - 0.5}] [expr {$inv_x + 0.4}] [expr {$yp + $s(inv_pw) / 2.0 + 0.5}]
+    rect nsd [expr {-$inv_x}] [expr {$nw_tap - 0.085}] $inv_x [expr {$nw_tap + 0.085}]
+    rect nsc [expr {-$inv_x + 0.2}] [expr {$nw_tap - 0.085}] [expr {$inv_x - 0.2}] [expr {$nw_tap + 0.085}]
+    rect li [expr {-$inv_x}] [expr {$nw_tap - 0.085}] $inv_x [expr {$nw_tap + 0.085}]
+    rect mcon [expr {-$inv_x + 0.3}] [expr {$nw_tap - 0.085}] [expr {$inv_x - 0.3}] [expr {$nw_tap + 0.085}]
+    pin VDD m1 [expr {-$inv_x}] [expr {$nw_tap - 0.145}] $inv_x [expr {$nw_tap + 0.145}]
+
+    # Bit slices
+    set y [expr {$yn + 1.5}]
+    for {set k 0} {$k < $bits} {incr k} {
+        set side [lindex $s(plate_sides) $k]
+        set h [expr {$side / 2.0}]
+        set l [lindex $s(bias_res_l) $k]
+        set nf [expr {round([lindex $s(switch_w) $k] / $sf)}]
+        set half_height [expr {max($l / 2.0 + 2.3, $h + 0.2, 3.5)}]
+        set y [expr {$y + $half_height}]
+
+        # switch: A stripes high, C stripes low
+        fet xs$k sky130_fd_pr__nfet_01v8 $sf $s(switch_l) $nf 0 $y
+        set half [diff_half xs$k]
+        set ab [band xs$k 1 0.55 [expr {$hw - 0.05}]]
+        set cb [band xs$k 0 [expr {-$hw + 0.05}] -0.55]
+        stack 2 3 [expr {[lindex $ab 0] + 0.1}] [expr {[lindex $ab 1] + 0.1}] [expr {[lindex $ab 0] + 0.6}] [expr {[lindex $ab 3] - 0.1}] 0.05
+        stack 2 3 [expr {[lindex $cb 2] - 0.6}] [expr {[lindex $cb 1] + 0.1}] [expr {[lindex $cb 2] - 0.1}] [expr {[lindex $cb 3] - 0.1}] 0.05
+
+        set cx0 [expr {$half + 0.135}]
+        set cx1 [expr {$half + 0.435}]
+        gate_bar xs$k top [expr {-$half + 0.145}] $cx1
+        gate_bar xs$k bottom [expr {-$half + 0.145}] $cx1
+        lassign [pad_range xs$k bottom] blo bhi
+        rect m1 $cx0 [expr {$y + $blo - 0.1}] $cx1 [expr {$y + $hw + 1.1}]
+        rect via1 [expr {$cx0 + 0.02}] [expr {$y + $hw + 0.67}] [expr {$cx1 - 0.02}] [expr {$y + $hw + 0.93}]
+        rect m2 [expr {$xinv($k) - 0.25}] [expr {$y + $hw + 0.6}] $cx1 [expr {$y + $hw + 1.0}]
+        stack 2 4 [expr {$xinv($k) - 0.16}] [expr {$y + $hw + 0.64}] [expr {$xinv($k) + 0.16}] [expr {$y + $hw + 0.96}] 0.1
+        rect m4 [expr {$xinv($k) - 0.25}] $ring_lo [expr {$xinv($k) + 0.25}] [expr {$y + $hw + 1.0}]
+
+        # plates: A and C on met3 to the bottom plates and up to the bias resistors
+        set xc [expr {-9.5 - $h - 0.93}]
+        mim xcp$k $side $xc $y
+        mim xcn$k $side [expr {-$xc}] $y h
+        mim_top_up xcp$k 0.6
+        mim_top_up xcn$k 0.6
+        lassign [poly_res xra$k $l [expr {-$rx}] $y] a_top bb_left
+        lassign [poly_res xrc$k $l $rx $y] c_top bb_right
+        rect m3 -9.8 [expr {[lindex $ab 1] + 0.05}] [expr {[lindex $ab 0] + 0.65}] [expr {[lindex $ab 3] - 0.05}]
+        rect m3 [expr {[lindex $cb 2] - 0.65}] [expr {[lindex $cb 1] + 0.05}] 9.8 [expr {[lindex $cb 3] - 0.05}]
+        foreach pad [list $a_top $c_top] wire [list $ab $cb] {
+            lassign $pad px0 py0 px1 py1
+            stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+            rect m3 [expr {$px0 - 0.1}] [expr {[lindex $wire 1] + 0.05}] [expr {$px1 + 0.1}] $py1
+        }
+
+        # BB: both resistor bottoms on met2, then down to the inverter output
+        lassign $bb_left px0 py0 px1 py1
+        foreach x [list [expr {-$rx}] $rx] {
+            rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
+        }
+        rect m2 [expr {-$rx - 0.3}] $py0 [expr {$rx + 0.3}] [expr {$py0 + 0.7}]
+        set bbx [expr {$xinv($k) + 0.9}]
+        stack 2 4 [expr {$bbx - 0.16}] [expr {$py0 + 0.19}] [expr {$bbx + 0.16}] [expr {$py0 + 0.51}] 0.1
+        rect m4 [expr {$bbx - 0.25}] [expr {$ring_lo + 0.2}] [expr {$bbx + 0.25}] [expr {$py0 + 0.55}]
+
+        set y [expr {$y + $half_height + 1.5}]
+        set top_plate($k) [mim_get xcp$k top]
+    }
+    set ring_hi [expr {$y - 0.5}]
+    ring ptap -8.0 $ring_lo 8.0 $ring_hi
+    pin VSS m1 -8.145 [expr {$ring_hi - 2.0}] -7.855 [expr {$ring_hi - 1.0}]
+
+    # Tank straps over the top plates
+    set strap_lo [expr {[lindex $top_plate(0) 1] + 0.3}]
+    set strap_hi [expr {[lindex $top_plate([expr {$bits - 1}]) 3] - 0.3}]
+    set inner [expr {[lindex $top_plate(0) 2] - 0.3}]
+    rect m5 [expr {$inner - 3.5}] $strap_lo $inner $strap_hi
+    rect m5 [expr {-$inner}] $strap_lo [expr {-$inner + 3.5}] $strap_hi
+    pin TANKP m5 [expr {$inner - 3.5}] $strap_lo $inner [expr {$strap_lo + 2.0}]
+    pin TANKN m5 [expr {-$inner}] $strap_lo [expr {-$inner + 3.5}] [expr {$strap_lo + 2.0}]
+}
+
 # OUTPUT
 drc off
 units internal
