@@ -633,6 +633,9 @@ proc dac_order {base bits rows cols} {
                 set best_share $share
             }
         }
+        if {$best eq {}} {
+            break
+        }
         incr used($best)
         lassign $point distance r c
         lassign $best first second
@@ -649,10 +652,8 @@ proc draw_tail_dac {} {
     set uw [expr {$s(unit_w) / double($s(unit_nf))}]
     set hw [expr {$uw / 2.0}]
     set total [expr {2 * ($s(base_units) + [tcl::mathop::+ {*}$s(bits)])}]
-    if {$total % $s(rows) != 0} {
-        error "$total sink units do not fill $s(rows) rows"
-    }
-    set cols [expr {$total / $s(rows)}]
+    # Slots beyond the unit count stay empty, in mirrored pairs at the corners.
+    set cols [expr {($total + $s(rows) - 1) / $s(rows)}]
     fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) 0 0
     set hd [diff_half probe]
     fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 0 0
@@ -681,6 +682,9 @@ proc draw_tail_dac {} {
     for {set r 0} {$r < $s(rows)} {incr r} {
         set y [expr {$r * $rp}]
         for {set c 0} {$c < $cols} {incr c} {
+            if {![info exists unit($r,$c)]} {
+                continue
+            }
             set x [expr {$c * $cp}]
             set net $unit($r,$c)
             set name xmt[string tolower $net]_${r}_$c
@@ -705,7 +709,8 @@ proc draw_tail_dac {} {
         }
 
         # NT bar, source band to the ring, channel tracks
-        gate_bar xmt[string tolower $unit($r,0)]_${r}_0 top [expr {-$hd + 0.145}] [expr {$xr + $hd - 0.145}]
+        fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) 0 $y
+        gate_bar probe top [expr {-$hd + 0.145}] [expr {$xr + $hd - 0.145}]
         rect m2 [expr {-$ring_x}] [expr {$y - $hw + 0.05}] [expr {$xr + $ring_x}] [expr {$y - 0.55}]
         foreach x [list [expr {-$ring_x}] [expr {$xr + $ring_x}]] {
             rect via1 [expr {$x - 0.13}] [expr {$y - $hw + 0.2}] [expr {$x + 0.13}] [expr {$y - 0.7}]
