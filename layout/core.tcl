@@ -108,7 +108,7 @@ proc fet_get {name key} {
     return [dict get $fet($name) $key]
 }
 
-# Source and drain stripe centres; parity 0 or 1 picks every other stripe, anything else all.
+# Source and drain stripe centres. Parity 0 or 1 picks every other stripe, anything else all of them.
 proc strips {name {parity all}} {
     set x [fet_get $name x]
     set nf [fet_get $name nf]
@@ -188,7 +188,7 @@ proc gate_to_strip {name sx side} {
     }
 }
 
-# MIM capacitor of side s centred at x y; orient h mirrors it so the bottom-plate strip faces left.
+# MIM capacitor of side s centred at x y. Orient h mirrors it, so the bottom-plate strip faces left.
 proc mim {name side x y {orient 0}} {
     global mim
     place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $side l $side] $orient
@@ -214,7 +214,7 @@ proc mim_top_up {name {margin 0.6}} {
     rect m5 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
 }
 
-# res_high_po of width 0.69 and length l, vertical, centred at x y; returns the met1 end pads.
+# Vertical res_high_po of width 0.69 and length l centred at x y, returning its met1 end pads.
 proc poly_res {name l x y} {
     place $name sky130_fd_pr__res_high_po_0p69 $x $y [list l $l guard 0]
     set near [expr {$l / 2.0 - 0.055}]
@@ -224,7 +224,7 @@ proc poly_res {name l x y} {
         [list [expr {$x - 0.295}] [expr {$y - $far}] [expr {$x + 0.295}] [expr {$y - $near}]]]
 }
 
-# Substrate ring (p-tap, ptype) or well ring (n-tap, ntype) with its contact line at x0..x1, y0..y1,
+# Substrate ring (ptap) or well ring (ntap) with its contact line on the box x0 y0 x1 y1,
 # topped with met1 0.29 wide.
 proc ring {kind x0 y0 x1 y1} {
     if {$kind eq "ptap"} {
@@ -397,7 +397,7 @@ proc draw_colpitts {} {
     set sn_bus [list [expr {$base - 2.8}] [expr {$base - 2.2}]]
     set tab [list [expr {$c2x + $h2 - 1.4}] [expr {$c2x + $h2 + 0.4}]]
 
-    # SP spine: lanes, C1, C2A top plate, SP bus
+    # SP spine to the lanes, C1, the C2A top plate and the SP bus
     lassign $sp_bus lo hi
     rect m3 -9.5 $lo -7.0 [expr {$ytop - $lane_in}]
     rect via2 -9.3 [expr {$lo + 0.1}] -7.2 [expr {$hi - 0.1}]
@@ -436,7 +436,7 @@ proc draw_colpitts {} {
     set xrg [expr {$left - 2.5}]
     set tab [list [expr {$cgx + $hb - 3.0}] [expr {$cgx + $hb - 1.0}]]
 
-    # GP: gate track spine, upper bus, CGA top plate, CGB bottom plate
+    # GP from its track spine to the upper bus and both bypass plates
     lassign $track(P) tlo thi
     rect m2 -6.6 $tlo -6.1 [lindex $gp_bus 1]
     lassign $gp_bus lo hi
@@ -481,7 +481,7 @@ proc draw_colpitts {} {
     set hn [expr {max($mbw, $s(mr_w) / $s(mr_nf)) / 2.0}]
     set hp [expr {$s(mbp_w) / 2.0}]
 
-    # NMOS: sources low, drains high; MR is the diode, gate bars tied to its drain band
+    # NMOS sources low and drains high, MR tied as a diode
     set b1 [band xmb1 1 0.5 [expr {$mbw / 2.0 - 0.05}]]
     band xmb1 0 [expr {-$mbw / 2.0 + 0.05}] -0.5
     set mr_hw [expr {$s(mr_w) / $s(mr_nf) / 2.0}]
@@ -500,7 +500,7 @@ proc draw_colpitts {} {
     set nb_bar [gate_bar xmb1 bottom [expr {$xm - 3.5 - $mb1_half - 1.0}] [expr {$xm - 3.5 + $mb1_half - 0.145}] 0.2]
     pin NB m1 {*}$nb_bar
 
-    # PMOS: sources low to VDD, drains high; both gates on PB through the top bars
+    # PMOS sources low to VDD, both gates on PB
     set p2d [band xmb2 1 0.5 [expr {$hp - 0.05}]]
     set p2s [band xmb2 0 [expr {-$hp + 0.05}] -0.5]
     set p3d [band xmb3 1 0.5 [expr {$hp - 0.05}]]
@@ -808,7 +808,7 @@ proc draw_tail_dac {} {
         ring ptap $wx0 [expr {-$hw - 2.0}] $wx1 [expr {$bit_count * $rp + $hw + 2.0}]
     }
 
-    # Local reference under the array: MRS and MRD beside each other, PMOS pair below
+    # Local reference under the array
     set yn [expr {$ring_lo - 6.0}]
     set yp [expr {$yn - 12.0}]
     set xs [expr {$xm - $hd - 0.3}]
@@ -910,7 +910,7 @@ proc draw_cap_bank {} {
     set bits [llength $s(plate_sides)]
     set rx 6.5
 
-    # Inverters: PMOS row at the bottom in its own well, NMOS row inside the bank's ring
+    # Inverters, PMOS row in its own well and NMOS row inside the ring
     set yp 0.0
     set yn 3.5
     set ring_lo [expr {($yp + $yn) / 2.0}]
@@ -968,7 +968,7 @@ proc draw_cap_bank {} {
         set half_height [expr {max($l / 2.0 + 2.3, $h + 0.2, 3.5)}]
         set y [expr {$y + $half_height}]
 
-        # switch: A stripes high, C stripes low
+        # switch with A stripes high and C stripes low
         fet xs$k sky130_fd_pr__nfet_01v8 $sf $s(switch_l) $nf 0 $y
         set half [diff_half xs$k]
         set ab [band xs$k 1 0.55 [expr {$hw - 0.05}]]
@@ -987,7 +987,7 @@ proc draw_cap_bank {} {
         stack 2 4 [expr {$xinv($k) - 0.16}] [expr {$y + $hw + 0.64}] [expr {$xinv($k) + 0.16}] [expr {$y + $hw + 0.96}] 0.1
         rect m4 [expr {$xinv($k) - 0.25}] $ring_lo [expr {$xinv($k) + 0.25}] [expr {$y + $hw + 1.0}]
 
-        # plates: A and C on met3 to the bottom plates and up to the bias resistors
+        # A and C on met3 to the bottom plates and up to the bias resistors
         set xc [expr {-9.5 - $h - 0.93}]
         mim xcp$k $side $xc $y
         mim xcn$k $side [expr {-$xc}] $y h
@@ -1003,7 +1003,7 @@ proc draw_cap_bank {} {
             rect m3 [expr {$px0 - 0.1}] [expr {[lindex $wire 1] + 0.05}] [expr {$px1 + 0.1}] $py1
         }
 
-        # BB: both resistor bottoms on met2, then down to the inverter output
+        # BB joins both resistor bottoms, then drops to the inverter output
         lassign $bb_left px0 py0 px1 py1
         foreach x [list [expr {-$rx}] $rx] {
             rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
