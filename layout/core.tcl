@@ -2,15 +2,15 @@
 
 # COLPITTS SIZES
 array set colpitts {
-    pair_w 800   pair_l 0.15   finger 5   unit_nf 8   rows 4
+    pair_w 800   pair_l 0.25   finger 5   unit_nf 8   rows 4
     c1_plates 4  c1_side 22
-    c2_side 8.5
+    c2_side 9.45
     bypass_side 33
-    gate_res_l 40
-    mb1_w 8   mb1_nf 2   mb_l 1
-    mbp_w 4
-    mr_w 10   mr_nf 2    mr_l 0.15
-    vh_res_l 40
+    gate_res_w 0.69   gate_res_l 40
+    mb1_w 64   mb1_nf 8   mb1_l 8
+    mbp_w 16   mbp_nf 2   mbp_l 0.5
+    mr_w 10    mr_nf 2    mr_l 0.25
+    mh_w 24    mh_nf 3    mh_l 1
     vg_cap_side 20
 }
 
@@ -19,16 +19,23 @@ array set tail_dac {
     unit_w 40   unit_nf 10   sink_l 1
     base_units 15   bits {1 2 4 8}
     switch_finger 4   switch_l 0.15
-    ref_p_w 20   ref_p_nf 5
+    cascode_w 200   cascode_nf 40   cascode_l 0.3
+    rs_w 320   rs_nf 40   rs_l 8   rs_rows 2
+    rp_w 80    rp_nf 10
+    rm_w 170   rm_nf 20   ref_p_l 4
+    cp_w 80    cp_nf 10
+    rd_w 80    rd_nf 20
+    cd_w 1.5   cd_l 0.3
     nt_cap_side 40
+    vc_cap_side 25
     rows 6
 }
 
 # CAP BANK SIZES
 array set cap_bank {
     plate_sides {6.15 8.7 12.3}
-    switch_w {16 32 64}   switch_finger 4   switch_l 0.15
-    bias_res_l {80 40 20}
+    switch_w {32 64 128}   switch_finger 4   switch_l 0.15
+    bias_res_w 0.35   bias_res_l {100 100 100}
     inv_pw 1   inv_nw 0.5   inv_l 0.15
 }
 
@@ -167,7 +174,9 @@ proc gate_bar {name side x0 x1 {grow 0.1}} {
 proc band {name parity y0 y1 {overhang 0.2}} {
     set y [fet_get $name y]
     set stripes [strips $name $parity]
+    # Long-channel generators draw 0.23 um stripes, narrower than via1, so each via gets its own met1.
     foreach sx $stripes {
+        rect m1 [expr {$sx - 0.13}] [expr {$y + $y0 + 0.06}] [expr {$sx + 0.13}] [expr {$y + $y1 - 0.06}]
         rect via1 [expr {$sx - 0.13}] [expr {$y + $y0 + 0.12}] [expr {$sx + 0.13}] [expr {$y + $y1 - 0.12}]
     }
     set x0 [expr {[lindex $stripes 0] - 0.13 - $overhang}]
@@ -214,19 +223,27 @@ proc mim_top_up {name {margin 0.6}} {
     rect m5 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
 }
 
-# Vertical res_high_po of width 0.69 and length l centred at x y, returning its met1 end pads.
-proc poly_res {name l x y} {
-    place $name sky130_fd_pr__res_high_po_0p69 $x $y [list l $l guard 0]
+# Vertical res_high_po of width w and length l centred at x y, returning its met1 end pads.
+# The 0.35 um head carries a met1 pad too narrow for via1, so both pads are widened to 0.59 um.
+proc poly_res {name w l x y} {
+    set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    place $name $type $x $y [list l $l guard 0]
     set near [expr {$l / 2.0 - 0.055}]
     set far [expr {$l / 2.0 + 2.05}]
-    return [list \
-        [list [expr {$x - 0.295}] [expr {$y + $near}] [expr {$x + 0.295}] [expr {$y + $far}]] \
-        [list [expr {$x - 0.295}] [expr {$y - $far}] [expr {$x + 0.295}] [expr {$y - $near}]]]
+    set pads {}
+    foreach {low high} [list $near $far [expr {-$far}] [expr {-$near}]] {
+        rect m1 [expr {$x - 0.295}] [expr {$y + $low}] [expr {$x + 0.295}] [expr {$y + $high}]
+        lappend pads [list [expr {$x - 0.295}] [expr {$y + $low}] [expr {$x + 0.295}] [expr {$y + $high}]]
+    }
+    return $pads
 }
 
 # Substrate ring (ptap) or well ring (ntap) with its contact line on the box x0 y0 x1 y1,
 # topped with met1 0.29 wide.
 proc ring {kind x0 y0 x1 y1} {
+    foreach name {x0 y0 x1 y1} {
+        set $name [expr {round([set $name] * 100.0) / 100.0}]
+    }
     if {$kind eq "ptap"} {
         set params {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}
     } else {
@@ -247,9 +264,9 @@ proc ring {kind x0 y0 x1 y1} {
 # P-tap line along x at y, joined to the rings it meets.
 proc tap_line {x0 x1 y} {
     rect psd $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect psc [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+    rect psc [expr {$x0 + 0.35}] [expr {$y - 0.085}] [expr {$x1 - 0.35}] [expr {$y + 0.085}]
     rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.35}] [expr {$y - 0.085}] [expr {$x1 - 0.35}] [expr {$y + 0.085}]
     rect m1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
 }
 
@@ -323,7 +340,8 @@ proc draw_colpitts {} {
         }
 
         # dummies, shorted to the guard ring
-        set dx [expr {$hd + 0.7 + 0.625}]
+        fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 0 0
+        set dx [expr {$hd + 0.7 + [diff_half probe]}]
         foreach {name x outer} [list xdl_$r [expr {-$dx}] -5.1 xdr_$r [expr {$xr + $dx}] [expr {$xr + 5.1}]] {
             fet $name sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 $x $y
             band $name all [expr {-$band_out}] $band_out 0.1
@@ -463,7 +481,7 @@ proc draw_colpitts {} {
     # Gate resistors from VG
     set ry [expr {[lindex $gp_bus 1] + 1.0 + $s(gate_res_l) / 2.0 + 2.05}]
     foreach {name x bus} [list xrgp $xrg $gp_bus xrgn [expr {$xr - $xrg}] $gn_bus] {
-        lassign [poly_res $name $s(gate_res_l) $x $ry] upper lower
+        lassign [poly_res $name $s(gate_res_w) $s(gate_res_l) $x $ry] upper lower
         lassign $lower px0 py0 px1 py1
         rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
         rect m2 [expr {$x - 0.5}] [lindex $bus 0] [expr {$x + 0.5}] [expr {$py0 + 0.7}]
@@ -471,63 +489,102 @@ proc draw_colpitts {} {
     }
 
     # VG replica
-    set yn [expr {max($cgy + $hb + 0.2, [lindex $vg_pad(xrgp) 3]) + 6.0}]
-    set yp [expr {$yn + 12.0}]
+    # XMB1 has a row of its own below XMH and XMR, inside one ring, and the PMOS mirror sits above.
+    set vg_y [expr {max($cgy + $hb + 0.2, [lindex $vg_pad(xrgp) 3]) - 1.5}]
     set mbw [expr {$s(mb1_w) / $s(mb1_nf)}]
-    fet xmb1 sky130_fd_pr__nfet_01v8 $mbw $s(mb_l) $s(mb1_nf) [expr {$xm - 3.5}] $yn
-    fet xmr sky130_fd_pr__nfet_01v8 [expr {$s(mr_w) / $s(mr_nf)}] $s(mr_l) $s(mr_nf) [expr {$xm + 3.5}] $yn
-    fet xmb2 sky130_fd_pr__pfet_01v8 $s(mbp_w) $s(mb_l) 1 [expr {$xm - 2.5}] $yp
-    fet xmb3 sky130_fd_pr__pfet_01v8 $s(mbp_w) $s(mb_l) 1 [expr {$xm + 2.5}] $yp
-    set hn [expr {max($mbw, $s(mr_w) / $s(mr_nf)) / 2.0}]
-    set hp [expr {$s(mbp_w) / 2.0}]
+    set mhw [expr {$s(mh_w) / $s(mh_nf)}]
+    set mrw [expr {$s(mr_w) / $s(mr_nf)}]
+    set pw [expr {$s(mbp_w) / $s(mbp_nf)}]
+    set hb1 [expr {$mbw / 2.0}]
+    set hn [expr {max($mhw, $mrw) / 2.0}]
+    set hp [expr {$pw / 2.0}]
+    set yb [expr {$vg_y + 6.0 + $hb1}]
+    set yn [expr {$yb + $hb1 + 4.0 + $hn}]
+    set yp [expr {$yn + $hn + 5.5 + $hp}]
+    set xh [expr {$xm - 3.0}]
+    set xmr [expr {$xm + 3.5}]
+    fet xmb1 sky130_fd_pr__nfet_01v8 $mbw $s(mb1_l) $s(mb1_nf) $xm $yb
+    fet xmh sky130_fd_pr__nfet_01v8 $mhw $s(mh_l) $s(mh_nf) $xh $yn
+    fet xmr sky130_fd_pr__nfet_01v8 $mrw $s(mr_l) $s(mr_nf) $xmr $yn
+    fet xmb2 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xm - 2.5}] $yp
+    fet xmb3 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xm + 2.5}] $yp
+    set mb1_half [diff_half xmb1]
+    set nx0 [expr {$xm - $mb1_half - 2.0}]
+    set nx1 [expr {$xm + $mb1_half + 2.0}]
+    set nr_lo [expr {$yb - $hb1 - 1.6}]
+    set nr_hi [expr {$yn + $hn + 1.6}]
 
-    # NMOS sources low and drains high, MR tied as a diode
-    set b1 [band xmb1 1 0.5 [expr {$mbw / 2.0 - 0.05}]]
-    band xmb1 0 [expr {-$mbw / 2.0 + 0.05}] -0.5
-    set mr_hw [expr {$s(mr_w) / $s(mr_nf) / 2.0}]
-    set mrd [band xmr 1 0.5 [expr {$mr_hw - 0.05}]]
-    set mrs [band xmr 0 [expr {-$mr_hw + 0.05}] -0.5]
+    # MB1: drain PB high, sources to the ring, gate NB
+    set b1 [band xmb1 1 0.5 [expr {$hb1 - 0.05}]]
+    set s1 [band xmb1 0 [expr {-$hb1 + 0.05}] -0.5]
+    rect m2 [expr {$nx0 - 0.2}] [lindex $s1 1] [expr {$nx1 + 0.2}] [lindex $s1 3]
+    foreach x [list $nx0 $nx1] {
+        rect via1 [expr {$x - 0.13}] [expr {[lindex $s1 1] + 0.15}] [expr {$x + 0.13}] [expr {[lindex $s1 3] - 0.15}]
+    }
+    set nb_bar [gate_bar xmb1 bottom [expr {$xm - $mb1_half + 0.145}] [expr {$xm + $mb1_half - 0.145}] 0.2]
+    pin NB m1 {*}$nb_bar
+    tap_line $nx0 $nx1 [expr {($yb + $hb1 + $yn - $hn) / 2.0}]
+
+    # MH as a diode from VH to the tap line
+    set hd_band [band xmh 1 0.5 [expr {$mhw / 2.0 - 0.05}]]
+    set hs_band [band xmh 0 [expr {-$mhw / 2.0 + 0.05}] -0.5]
+    set mh_half [diff_half xmh]
+    set vh_bar [gate_bar xmh top [expr {$xh - $mh_half + 0.145}] [expr {$xh + $mh_half - 0.145}]]
+    rect via1 [expr {$xh - 0.13}] [expr {[lindex $vh_bar 1] + 0.035}] [expr {$xh + 0.13}] [expr {[lindex $vh_bar 3] - 0.035}]
+    rect m2 [expr {$xh - 0.3}] [lindex $hd_band 1] [expr {$xh + 0.3}] [lindex $vh_bar 3]
+    set tap_y [expr {($yb + $hb1 + $yn - $hn) / 2.0}]
+    set hsx [expr {[lindex $hs_band 0] + 0.3}]
+    rect m2 [lindex $hs_band 0] [expr {$tap_y - 0.3}] [expr {$hsx + 0.3}] [lindex $hs_band 3]
+    rect via1 [expr {$hsx - 0.13}] [expr {$tap_y - 0.13}] [expr {$hsx + 0.13}] [expr {$tap_y + 0.13}]
+
+    # MR as a diode from VG to VH
+    set mrd [band xmr 1 0.5 [expr {$mrw / 2.0 - 0.05}]]
+    set mrs [band xmr 0 [expr {-$mrw / 2.0 + 0.05}] -0.5]
     set mr_half [diff_half xmr]
-    set mcx0 [expr {$xm + 3.5 + $mr_half + 0.2}]
-    gate_bar xmr top [expr {$xm + 3.5 - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
-    gate_bar xmr bottom [expr {$xm + 3.5 - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
+    set mcx0 [expr {$xmr + $mr_half + 0.2}]
+    gate_bar xmr top [expr {$xmr - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
+    gate_bar xmr bottom [expr {$xmr - $mr_half + 0.145}] [expr {$mcx0 + 0.3}]
     lassign [pad_range xmr bottom] blo bhi
     lassign [pad_range xmr top] tlo thi
     rect m1 $mcx0 [expr {$yn + $blo - 0.1}] [expr {$mcx0 + 0.3}] [expr {$yn + $thi + 0.1}]
     rect via1 [expr {$mcx0 + 0.02}] [expr {$yn + 0.7}] [expr {$mcx0 + 0.28}] [expr {$yn + 1.2}]
     rect m2 [lindex $mrd 0] [expr {$yn + 0.6}] [expr {$mcx0 + 0.4}] [expr {$yn + 1.3}]
-    set mb1_half [diff_half xmb1]
-    set nb_bar [gate_bar xmb1 bottom [expr {$xm - 3.5 - $mb1_half - 1.0}] [expr {$xm - 3.5 + $mb1_half - 0.145}] 0.2]
-    pin NB m1 {*}$nb_bar
+
+    # VH: MR source across to MH drain on met3
+    set vhx0 [expr {[lindex $hd_band 2] - 0.6}]
+    set vhx1 [expr {[lindex $mrs 0] + 0.6}]
+    stack 2 3 [expr {$vhx0 + 0.1}] [expr {[lindex $hd_band 1] + 0.1}] [expr {$vhx0 + 0.5}] [expr {[lindex $hd_band 3] - 0.1}] 0.05
+    stack 2 3 [expr {$vhx1 - 0.5}] [expr {[lindex $mrs 1] + 0.1}] [expr {$vhx1 - 0.1}] [expr {[lindex $mrs 3] - 0.1}] 0.05
+    rect m3 $vhx0 [lindex $mrs 1] $vhx1 [expr {[lindex $mrs 1] + 0.6}]
+    rect m3 $vhx0 [lindex $mrs 1] [expr {$vhx0 + 0.6}] [lindex $hd_band 3]
+    rect m3 [expr {$vhx1 - 0.6}] [lindex $mrs 1] $vhx1 [lindex $mrs 3]
 
     # PMOS sources low to VDD, both gates on PB
     set p2d [band xmb2 1 0.5 [expr {$hp - 0.05}]]
     set p2s [band xmb2 0 [expr {-$hp + 0.05}] -0.5]
     set p3d [band xmb3 1 0.5 [expr {$hp - 0.05}]]
     set p3s [band xmb3 0 [expr {-$hp + 0.05}] -0.5]
-    set pbar [gate_bar xmb2 top [expr {$xm - 2.5 - 0.6}] [expr {$xm + 2.5 + 0.6}] 0.2]
-    rect via1 [expr {$xm - 2.5 - 0.55}] [expr {[lindex $pbar 1] + 0.04}] [expr {$xm - 2.5 - 0.29}] [expr {[lindex $pbar 3] - 0.04}]
-    rect m2 [expr {$xm - 2.5 - 0.6}] [lindex $p2d 1] [lindex $p2d 2] [lindex $p2d 3]
-    rect m2 [expr {$xm - 2.5 - 0.6}] [lindex $p2d 1] [expr {$xm - 2.5 - 0.24}] [lindex $pbar 3]
+    set mp_half [diff_half xmb2]
+    set pbar [gate_bar xmb2 top [expr {$xm - 2.5 - $mp_half - 0.3}] [expr {$xm + 2.5 + $mp_half - 0.145}] 0.2]
+    set pb_x [expr {$xm - 2.5 - $mp_half - 0.3}]
+    rect via1 [expr {$pb_x + 0.05}] [expr {[lindex $pbar 1] + 0.04}] [expr {$pb_x + 0.31}] [expr {[lindex $pbar 3] - 0.04}]
+    rect m2 $pb_x [lindex $p2d 1] [lindex $p2d 2] [lindex $p2d 3]
+    rect m2 $pb_x [lindex $p2d 1] [expr {$pb_x + 0.36}] [lindex $pbar 3]
 
-    # PB down to MB1's drain, on met3 outside the well ring
-    set pb_x [expr {$xm - 2.5 - 0.6}]
-    stack 2 3 [expr {$pb_x + 0.05}] [expr {[lindex $pbar 3] - 0.35}] [expr {$pb_x + 0.35}] [expr {[lindex $pbar 3] - 0.05}] 0.05
-    rect m3 [expr {$xm - 8.0}] [expr {[lindex $pbar 3] - 0.4}] [expr {$pb_x + 0.4}] [expr {[lindex $pbar 3]}]
-    rect m3 [expr {$xm - 8.0}] [lindex $b1 3] [expr {$xm - 7.4}] [lindex $pbar 3]
-    rect m3 [expr {$xm - 8.0}] [lindex $b1 3] [expr {$xm - 3.25}] [expr {[lindex $b1 3] + 0.6}]
-    stack 2 3 [expr {$xm - 3.7}] [expr {[lindex $b1 3] - 0.45}] [expr {$xm - 3.3}] [expr {[lindex $b1 3] - 0.05}] 0.05
-    rect m3 [expr {$xm - 3.75}] [expr {[lindex $b1 3] - 0.5}] [expr {$xm - 3.25}] [expr {[lindex $b1 3] + 0.6}]
+    # PB down to MB1's drain, on met3 outside both rows
+    set pbx [expr {$xh - $mh_half - 2.0}]
+    stack 2 3 [expr {$pb_x + 0.03}] [expr {[lindex $pbar 3] - 0.35}] [expr {$pb_x + 0.33}] [expr {[lindex $pbar 3] - 0.05}] 0.05
+    rect m3 [expr {$pbx - 0.6}] [expr {[lindex $pbar 3] - 0.4}] [expr {$pb_x + 0.36}] [lindex $pbar 3]
+    rect m3 [expr {$pbx - 0.6}] [lindex $b1 1] $pbx [lindex $pbar 3]
+    stack 2 3 [expr {$pbx - 0.5}] [expr {[lindex $b1 1] + 0.1}] [expr {$pbx - 0.1}] [expr {[lindex $b1 3] - 0.1}] 0.05
 
-    # VG: MB3 drain down to MR's drain, then out to both gate resistors and the decoupling cap
-    set vg_x [expr {$xm + 2.5 + 1.0}]
+    # VG: MB3 drain down past MR's drain and MB1 to the gate resistors and the decoupling cap
+    set vg_x [expr {$xmr + $mr_half + 1.5}]
     rect m2 [lindex $p3d 0] [lindex $p3d 1] [expr {$vg_x + 0.6}] [lindex $p3d 3]
-    stack 2 3 $vg_x [lindex $p3d 1] [expr {$vg_x + 0.5}] [lindex $p3d 3] 0.05
-    rect m3 $vg_x [lindex $mrd 1] [expr {$vg_x + 0.5}] [lindex $p3d 3]
+    stack 2 3 $vg_x [expr {[lindex $p3d 1] + 0.05}] [expr {$vg_x + 0.5}] [expr {[lindex $p3d 3] - 0.05}] 0.05
+    rect m2 [lindex $mrd 0] [lindex $mrd 1] [expr {$vg_x + 0.6}] [lindex $mrd 3]
     stack 2 3 $vg_x [expr {[lindex $mrd 1] + 0.1}] [expr {$vg_x + 0.5}] [expr {[lindex $mrd 3] - 0.1}] 0.05
-    set vg_y [expr {$yn - $hn - 5.0}]
-    rect m3 [expr {$vg_x + 1.2}] $vg_y [expr {$vg_x + 1.8}] [lindex $mrd 3]
-    rect m3 $vg_x [expr {[lindex $mrd 3] - 0.6}] [expr {$vg_x + 1.8}] [lindex $mrd 3]
+    rect m3 [expr {$vg_x - 0.05}] [expr {$vg_y - 0.6}] [expr {$vg_x + 0.55}] [lindex $p3d 3]
     rect m3 [expr {$xrg - 0.5}] [expr {$vg_y - 0.6}] [expr {$xr - $xrg + 0.5}] $vg_y
     foreach name {xrgp xrgn} {
         lassign $vg_pad($name) px0 py0 px1 py1
@@ -535,34 +592,19 @@ proc draw_colpitts {} {
         rect m3 [expr {$px0 - 0.1}] [expr {$vg_y - 0.6}] [expr {$px1 + 0.1}] $py1
     }
     set hv [expr {$s(vg_cap_side) / 2.0}]
-    set cvx [expr {$xm + 8.0 + $hv + 0.93}]
-    set cvy [expr {$vg_y + 2.0 + $hv + 0.2}]
-    mim xcvg $s(vg_cap_side) $cvx $cvy
-    rect m3 [expr {$vg_x + 1.2}] [lindex $mrd 3] [expr {$vg_x + 1.8}] [expr {$cvy + 0.6}]
-    lassign [mim_get xcvg top] tx0 ty0 tx1 ty1
-    stack 3 4 [expr {$vg_x + 1.3}] [expr {$cvy - 0.5}] [expr {$vg_x + 1.7}] [expr {$cvy + 0.5}] 0.05
-    rect m4 [expr {$vg_x + 1.2}] [expr {$cvy - 0.6}] [expr {$tx0 + 1.0}] [expr {$cvy + 0.6}]
-
-    # VH resistor to the left, MR source to its top
-    set rhx [expr {$xrg - 3.0}]
-    set rhy [expr {$yn + 2.0 - $s(vh_res_l) / 2.0 - 2.05}]
-    lassign [poly_res xrh $s(vh_res_l) $rhx $rhy] rh_top rh_bottom
-    lassign $rh_top px0 py0 px1 py1
-    stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
-    stack 2 3 [expr {[lindex $mrs 0] + 0.1}] [expr {[lindex $mrs 1] + 0.1}] [expr {[lindex $mrs 0] + 0.5}] [expr {[lindex $mrs 3] - 0.1}] 0.05
-    set vh_y [expr {[lindex $mrs 1] - 2.0}]
-    rect m3 [expr {[lindex $mrs 0]}] $vh_y [expr {[lindex $mrs 0] + 0.6}] [lindex $mrs 3]
-    rect m3 [expr {$px0 - 0.1}] [expr {$vh_y - 0.6}] [expr {[lindex $mrs 0] + 0.6}] $vh_y
-    rect m3 [expr {$px0 - 0.1}] [expr {$vh_y - 0.6}] [expr {$px1 + 0.1}] $py1
-
-    # replica wells and rings
-    set nx0 [expr {$xm - 6.5}]
-    set nx1 [expr {$xm + 6.0}]
-    ring ptap $nx0 [expr {$yn - $hn - 1.6}] $nx1 [expr {$yn + $hn + 1.6}]
-    set px0 [expr {$xm - 5.0}]
-    set px1 [expr {$xm + 5.0}]
     set pr_lo [expr {$yp - $hp - 1.4}]
     set pr_hi [expr {$yp + $hp + 1.8}]
+    set cvx [expr {$xm + 8.0 + $hv + 0.93}]
+    set cvy [expr {$nr_hi + 2.5 + $hv + 0.2}]
+    mim xcvg $s(vg_cap_side) $cvx $cvy
+    lassign [mim_get xcvg top] tx0 ty0 tx1 ty1
+    stack 2 4 [expr {$vg_x + 0.05}] [expr {$yp - 0.5}] [expr {$vg_x + 0.45}] [expr {$yp + 0.5}] 0.05
+    rect m4 $vg_x [expr {$yp - 0.6}] [expr {$tx0 + 1.0}] [expr {$yp + 0.6}]
+
+    # replica wells and rings
+    ring ptap $nx0 $nr_lo $nx1 $nr_hi
+    set px0 [expr {$xm - 2.5 - $mp_half - 1.5}]
+    set px1 [expr {$xm + 2.5 + $mp_half + 1.5}]
     rect nwell [expr {$px0 - 0.5}] [expr {$pr_lo - 0.5}] [expr {$px1 + 0.5}] [expr {$pr_hi + 0.5}]
     ring ntap $px0 $pr_lo $px1 $pr_hi
     foreach band_box [list $p2s $p3s] {
@@ -572,22 +614,12 @@ proc draw_colpitts {} {
     }
     pin VDD m1 [expr {$px0 - 0.145}] [expr {$pr_hi - 0.145}] [expr {$px1 + 0.145}] [expr {$pr_hi + 0.145}]
 
-    # VSS: replica ring, MB1 sources, VH resistor and decoupling cap bottom to the pair's ring
-    set s1 [band xmb1 0 [expr {-$mbw / 2.0 + 0.05}] -0.5]
-    set nr_lo [expr {$yn - $hn - 1.6}]
-    rect m2 [lindex $s1 0] $nr_lo [expr {[lindex $s1 0] + 0.6}] [lindex $s1 3]
-    rect via1 [expr {[lindex $s1 0] + 0.07}] [expr {$nr_lo - 0.13}] [expr {[lindex $s1 0] + 0.53}] [expr {$nr_lo + 0.13}]
-    lassign $rh_bottom px0 py0 px1 py1
-    stack 1 2 [expr {$px0 + 0.02}] [expr {$py0 + 0.1}] [expr {$px1 - 0.02}] [expr {$py0 + 0.6}] 0.05
+    # VSS: replica ring and decoupling cap bottom to the pair's ring
     set vss_x [expr {$xm - 0.3}]
     rect m1 $vss_x $ring_hi [expr {$vss_x + 0.6}] $nr_lo
-    rect m2 [expr {$px0 - 0.1}] [expr {$py0}] [expr {$vss_x + 0.6}] [expr {$py0 + 0.7}]
-    rect via1 [expr {$vss_x + 0.17}] [expr {$py0 + 0.1}] [expr {$vss_x + 0.43}] [expr {$py0 + 0.6}]
     lassign [mim_get xcvg bottom] bx0 by0 bx1 by1
-    stack 2 3 [expr {$bx1 - 1.2}] [expr {$by0 - 1.0}] [expr {$bx1 - 0.6}] [expr {$by0 - 0.5}] 0.05
-    rect m3 [expr {$bx1 - 1.3}] [expr {$by0 - 1.1}] [expr {$bx1 - 0.5}] [expr {$by0 + 0.5}]
-    rect m2 [expr {$vss_x}] [expr {$by0 - 1.1}] [expr {$bx1 - 0.5}] [expr {$by0 - 0.4}]
-    rect via1 [expr {$vss_x + 0.17}] [expr {$by0 - 1.0}] [expr {$vss_x + 0.43}] [expr {$by0 - 0.5}]
+    stack 1 3 [expr {$bx1 - 1.2}] [expr {$nr_hi - 0.15}] [expr {$bx1 - 0.6}] [expr {$nr_hi + 0.15}] 0.05
+    rect m3 [expr {$bx1 - 1.3}] [expr {$nr_hi - 0.2}] [expr {$bx1 - 0.5}] [expr {$by0 + 0.5}]
     pin VSS m1 -5.145 [expr {$ymid - 1.0}] -4.855 [expr {$ymid + 1.0}]
 }
 
@@ -753,6 +785,7 @@ proc draw_tail_dac {} {
     set sh [diff_half probe]
     set xsw [expr {$spine(4) - 0.3 - 2.5 - $sh - 0.5}]
     set xsp [expr {$xsw - $sh - 2.0}]
+    set xp_y [expr {$ring_hi + 7.0}]
     set controls [concat TAILON [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [expr {$bit_count - 1}]] {string cat D $k}]]
     foreach side {P N} mirror {0 1} {
         set sp_x [expr {$mirror ? $xr - $xsp : $xsp}]
@@ -765,7 +798,7 @@ proc draw_tail_dac {} {
             set half [diff_half $name]
             set t [expr {$k + ($mirror ? 5 : 0)}]
 
-            # tail side to its spine, SP side out to the SP spine
+            # tail side to its spine, cascode side out to the XP spine
             set tb [band $name 0 [expr {-$hw + 0.05}] -0.55]
             set sb [band $name 1 0.55 [expr {$hw - 0.05}]]
             rect m2 [lindex $tb 0] [lindex $tb 1] [expr {$spine($t) + ($mirror ? -0.3 : 0.3)}] [lindex $tb 3]
@@ -798,8 +831,7 @@ proc draw_tail_dac {} {
                 pin [lindex $controls $k] m4 [expr {$gxl($k) - 0.25}] $yc [expr {$gxl($k) + 0.75}] [expr {$yc + 0.5}]
             }
         }
-        rect m3 [expr {$sp_x - 0.3}] [expr {-$hw - 0.5}] [expr {$sp_x + 0.3}] [expr {$bit_count * $rp + $hw + 0.5}]
-        pin S$side m3 [expr {$sp_x - 0.3}] -0.5 [expr {$sp_x + 0.3}] 0.5
+        rect m3 [expr {$sp_x - 0.3}] [expr {-$hw - 0.5}] [expr {$sp_x + 0.3}] [expr {$xp_y + 0.6}]
         set wx0 [expr {$xsw - $sh - 1.0}]
         set wx1 [expr {$xsw + $sh + 1.45}]
         if {$mirror} {
@@ -808,93 +840,213 @@ proc draw_tail_dac {} {
         ring ptap $wx0 [expr {-$hw - 2.0}] $wx1 [expr {$bit_count * $rp + $hw + 2.0}]
     }
 
-    # Local reference under the array
-    set yn [expr {$ring_lo - 6.0}]
-    set yp [expr {$yn - 12.0}]
-    set xs [expr {$xm - $hd - 0.3}]
-    set xd [expr {$xm + $hd + 0.3}]
-    fet xmrs sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) $xs $yn
-    fet xmrd sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) $xd $yn
-    set rdx [expr {2.0 * $hd + 0.9 + $hdd}]
-    set ref_lo [expr {$yn - $hw - 1.6}]
-    set ref_hi [expr {$yn + $hw + 1.6}]
-    set ref_x [expr {$rdx + $hdd + 3.5}]
-    foreach {name x} [list xdrl [expr {$xm - $rdx}] xdrr [expr {$xm + $rdx}]] {
-        fet $name sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 $x $yn
-        band $name all [expr {-$hw + 0.05}] -0.55 0.1
-        gate_bar $name top [expr {$x - $hdd + 0.145}] [expr {$x + $hdd - 0.145}]
-        gate_to_strip $name [lindex [strips $name] 1] top
-    }
-    foreach name {xmrs xmrd} {
-        band $name 0 [expr {-$hw + 0.05}] -0.55
-    }
-    rect m2 [expr {$xm - $ref_x}] [expr {$yn - $hw + 0.05}] [expr {$xm + $ref_x}] [expr {$yn - 0.55}]
-    foreach x [list [expr {$xm - $ref_x}] [expr {$xm + $ref_x}]] {
-        rect via1 [expr {$x - 0.13}] [expr {$yn - $hw + 0.2}] [expr {$x + 0.13}] [expr {$yn - 0.7}]
-    }
-    set rs_d [band xmrs 1 0.55 [expr {$hw - 0.05}]]
-    set rd_d [band xmrd 1 0.55 [expr {$hw - 0.05}]]
-    set nb_bar [gate_bar xmrs top [expr {$xs - $hd + 0.145}] [expr {$xs + $hd - 0.145}]]
-    pin NB m1 {*}$nb_bar
-    set nt_bar [gate_bar xmrd top [expr {$xd - $hd + 0.145}] [expr {$xd + $hd - 0.145}]]
-    rect via1 [expr {$xd - 0.13}] [expr {[lindex $nt_bar 1] + 0.035}] [expr {$xd + 0.13}] [expr {[lindex $nt_bar 3] - 0.035}]
-    rect m2 [expr {$xd - 0.3}] [lindex $rd_d 1] [expr {$xd + 0.3}] [lindex $nt_bar 3]
-    ring ptap [expr {$xm - $ref_x}] $ref_lo [expr {$xm + $ref_x}] $ref_hi
-    rect m1 [expr {$xm - $ref_x - 0.145}] $ref_hi [expr {$xm - $ref_x + 0.145}] $ring_lo
-    rect m1 [expr {$xm - $ref_x - 0.145}] $ring_lo [expr {-$ring_x + 0.145}] [expr {$ring_lo + 0.29}]
+    # Cascodes
+    # Mirrored about the centre line above the control lines, dummies at the outer ends, drains up
+    # towards the pair's sources and gates joined in the gap between them.
+    set cw [expr {$s(cascode_w) / double($s(cascode_nf))}]
+    set hc [expr {$cw / 2.0}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) $s(cascode_nf) 0 0
+    set ch [diff_half probe]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) 2 0 0
+    set chd [diff_half probe]
+    set ycas [expr {$xp_y + 0.6 + 1.5 + 1.6 + $hc}]
+    set casc_lo [expr {$ycas - $hc - 1.6}]
+    set casc_hi [expr {$ycas + $hc + 1.8}]
+    set xcp [expr {$xm - 1.6 - $ch}]
+    set cdx [expr {$ch + 0.6 + $chd}]
+    set casc_x0 [expr {$xcp - $cdx - $chd - 1.2}]
+    set casc_x1 [expr {$xr - $casc_x0}]
+    set vc_lo [expr {$ycas - $hc - 0.45}]
+    set vc_hi [expr {$ycas - $hc + 0.95}]
+    foreach {name x side mirror} [list xcp $xcp P 0 xcn [expr {$xr - $xcp}] N 1] {
+        set sign [expr {$mirror ? -1 : 1}]
+        fet $name sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) $s(cascode_nf) $x $ycas
+        lassign [band $name 1 0.55 [expr {$hc - 0.05}]] dx0 dy0 dx1 dy1
+        lassign [band $name 0 [expr {-$hc + 0.05}] -0.55] sx0 sy0 sx1 sy1
+        stack 2 3 [expr {$dx0 + 0.15}] [expr {$dy0 + 0.1}] [expr {$dx1 - 0.15}] [expr {$dy1 - 0.1}] 0.05
+        pin S$side m3 [expr {$dx0 + 0.1}] [expr {$dy0 + 0.05}] [expr {$dx1 - 0.1}] [expr {$dy1 - 0.05}]
+        gate_bar $name bottom [expr {$x - $sign * ($ch - 0.145)}] $xm
+        gate_bar $name top [expr {$x - $ch + 0.145}] [expr {$x + $ch - 0.145}]
 
-    set pw [expr {$s(ref_p_w) / double($s(ref_p_nf))}]
-    set hpw [expr {$pw / 2.0}]
-    fet_dims probe sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) 0 0
-    set hp [diff_half probe]
-    set xpp [expr {$xm - $hp - 0.5}]
-    set xpm [expr {$xm + $hp + 0.5}]
-    fet xmrp sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) $xpp $yp
-    fet xmrm sky130_fd_pr__pfet_01v8 $pw $s(sink_l) $s(ref_p_nf) $xpm $yp
-    set ps1 [band xmrp 0 [expr {-$hpw + 0.05}] -0.55]
-    set ps2 [band xmrm 0 [expr {-$hpw + 0.05}] -0.55]
-    set pd1 [band xmrp 1 0.55 [expr {$hpw - 0.05}]]
-    set pd2 [band xmrm 1 0.55 [expr {$hpw - 0.05}]]
-    set pr_bar [gate_bar xmrp top [expr {$xpp - $hp + 0.145}] [expr {$xpm + $hp - 0.145}]]
-    set tie [expr {[lindex [strips xmrp 1] 1]}]
+        # source down to the switches' spine under the ring
+        set sx [expr {$x - $sign * ($ch - 1.0)}]
+        set column [expr {$mirror ? $xr - $xsp : $xsp}]
+        stack 2 3 [expr {$sx - 0.25}] [expr {$sy0 + 0.1}] [expr {$sx + 0.25}] [expr {$sy1 - 0.1}] 0.05
+        rect m3 [expr {$sx - 0.3}] $xp_y [expr {$sx + 0.3}] $sy1
+        rect m3 [expr {min($column, $sx) - 0.3}] $xp_y [expr {max($column, $sx) + 0.3}] [expr {$xp_y + 0.6}]
+
+        # dummy, tied to the ring
+        set dummy xdc[string tolower $side]
+        set xd [expr {$x - $sign * $cdx}]
+        fet $dummy sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) 2 $xd $ycas
+        lassign [band $dummy all [expr {-$hc + 0.05}] -0.55 0.1] bx0 by0 bx1 by1
+        gate_bar $dummy top [expr {$xd - $chd + 0.145}] [expr {$xd + $chd - 0.145}]
+        gate_bar $dummy bottom [expr {$xd - $chd + 0.145}] [expr {$xd + $chd - 0.145}]
+        gate_to_strip $dummy [lindex [strips $dummy] 1] top
+        set edge [expr {$mirror ? $casc_x1 : $casc_x0}]
+        if {$mirror} {
+            rect m2 $bx1 $by0 [expr {$edge + 0.2}] $by1
+        } else {
+            rect m2 [expr {$edge - 0.2}] $by0 $bx0 $by1
+        }
+        rect via1 [expr {$edge - 0.13}] [expr {$by0 + 0.15}] [expr {$edge + 0.13}] [expr {$by1 - 0.15}]
+    }
+    ring ptap $casc_x0 $casc_lo $casc_x1 $casc_hi
+    rect m1 [expr {$xm - 0.3}] $ring_hi [expr {$xm + 0.3}] $casc_lo
+    stack 1 5 [expr {$xm - 0.7}] $vc_lo [expr {$xm + 0.7}] $vc_hi
+
+    # Local reference under the array
+    # NMOS rows in one ring (the two diodes next to the array, then XMRS split in rows), the PMOS
+    # mirror row under them and the two hold capacitors at the bottom.
+    set rsw [expr {$s(rs_w) / double($s(rs_nf))}]
+    set rs_nf [expr {$s(rs_nf) / $s(rs_rows)}]
+    set rdw [expr {$s(rd_w) / double($s(rd_nf))}]
+    set hrs [expr {$rsw / 2.0}]
+    set hrd [expr {$rdw / 2.0}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $rsw $s(rs_l) $rs_nf 0 0
+    set rs_half [diff_half probe]
+    set yd [expr {$ring_lo - 2.0 - 1.6 - $hrd}]
+    set nr_hi [expr {$yd + $hrd + 1.6}]
+    set nx0 [expr {$xm - $rs_half - 2.5}]
+    set nx1 [expr {$xm + $rs_half + 2.5}]
+
+    # PMOS row: XMRP, XMRM and XMCP side by side on one gate line
+    set pws {}
+    set halves {}
+    foreach key {rp rm cp} {
+        set pw [expr {$s(${key}_w) / double($s(${key}_nf))}]
+        fet_dims probe sky130_fd_pr__pfet_01v8 $pw $s(ref_p_l) $s(${key}_nf) 0 0
+        lappend pws $pw
+        lappend halves [diff_half probe]
+    }
+    lassign $halves rp_half rm_half cp_half
+    set xrp [expr {$xm - $rm_half - 1.5 - $rp_half}]
+    set xcm [expr {$xm + $rm_half + 1.5 + $cp_half}]
+    set x_pr $xrp
+    set x_vc $xcm
+
+    # Diode row: XMRD on the centre line, XMCD under the VC column
+    set yrow $yd
+    fet xmrd sky130_fd_pr__nfet_01v8 $rdw $s(sink_l) $s(rd_nf) $xm $yd
+    set rd_d [band xmrd 1 0.55 [expr {$hrd - 0.05}]]
+    set rd_s [band xmrd 0 [expr {-$hrd + 0.05}] -0.55]
+    set rd_half [diff_half xmrd]
+    set nt_bar [gate_bar xmrd top [expr {$xm - $rd_half + 0.145}] [expr {$xm + $rd_half - 0.145}]]
+    rect via1 [expr {$xm - 0.13}] [expr {[lindex $nt_bar 1] + 0.035}] [expr {$xm + 0.13}] [expr {[lindex $nt_bar 3] - 0.035}]
+    rect m2 [expr {$xm - 0.3}] [lindex $rd_d 1] [expr {$xm + 0.3}] [lindex $nt_bar 3]
+    stack 2 4 [expr {$xm - 0.2}] [expr {[lindex $rd_d 1] + 0.1}] [expr {$xm + 0.2}] [expr {[lindex $rd_d 3] - 0.1}] 0.05
+    rect m2 [expr {$nx0 - 0.2}] [lindex $rd_s 1] [expr {$nx1 + 0.2}] [lindex $rd_s 3]
+    foreach x [list $nx0 $nx1] {
+        rect via1 [expr {$x - 0.13}] [expr {[lindex $rd_s 1] + 0.15}] [expr {$x + 0.13}] [expr {[lindex $rd_s 3] - 0.15}]
+    }
+    set tap_y [expr {$yd - $hrd - 0.39 - 1.0 - 0.145}]
+
+    set xcd [expr {$x_vc - 1.5}]
+    fet xmcd sky130_fd_pr__nfet_01v8 $s(cd_w) $s(cd_l) 1 $xcd $yd
+    lassign [strips xmcd] cd_s cd_d
+    set vc_bar [gate_bar xmcd top [expr {$xcd - 0.2}] [expr {$x_vc + 0.3}]]
+    gate_to_strip xmcd $cd_d top
+    gate_bar xmcd bottom [expr {$xcd - 0.2}] [expr {$xcd + 0.2}]
+    stack 1 3 [expr {$x_vc - 0.15}] [expr {[lindex $vc_bar 1] + 0.025}] [expr {$x_vc + 0.15}] [expr {[lindex $vc_bar 1] + 0.305}] 0.05
+    rect m1 [expr {$xcd - 1.6}] [expr {$yd - 0.25}] [expr {$cd_s + 0.115}] [expr {$yd + 0.25}]
+    rect m1 [expr {$xcd - 1.6}] $tap_y [expr {$xcd - 1.0}] [expr {$yd + 0.25}]
+    set y [expr {$yd - $hrd - 0.39 - 2.0 - 0.39 - $hrs}]
+
+    # XMRS rows, gates joined at the left end
+    set rs_rows {}
+    for {set k 0} {$k < $s(rs_rows)} {incr k} {
+        set name xmrs_$k
+        tap_line $nx0 $nx1 $tap_y
+        fet $name sky130_fd_pr__nfet_01v8 $rsw $s(rs_l) $rs_nf $xm $y
+        set drain [band $name 1 0.55 [expr {$hrs - 0.05}]]
+        set source [band $name 0 [expr {-$hrs + 0.05}] -0.55]
+        rect m2 [expr {$nx0 - 0.2}] [lindex $source 1] [expr {$nx1 + 0.2}] [lindex $source 3]
+        foreach x [list $nx0 $nx1] {
+            rect via1 [expr {$x - 0.13}] [expr {[lindex $source 1] + 0.15}] [expr {$x + 0.13}] [expr {[lindex $source 3] - 0.15}]
+        }
+        set nb_bar [gate_bar $name bottom [expr {$xm - $rs_half - 1.3}] [expr {$xm + $rs_half - 0.145}] 0.3]
+        lassign $nb_bar gx0 gy0 gx1 gy1
+        stack 1 3 [expr {$gx0 + 0.1}] [expr {$gy0 + 0.02}] [expr {$gx0 + 0.4}] [expr {$gy0 + 0.32}] 0.05
+        stack 2 3 [expr {$x_pr - 0.25}] [expr {[lindex $drain 1] + 0.1}] [expr {$x_pr + 0.25}] [expr {[lindex $drain 3] - 0.1}] 0.05
+        lappend rs_rows [list $y $gy0 $gy1]
+        set tap_y [expr {$gy0 - 1.0 - 0.145}]
+        set y [expr {$tap_y - 1.0 - 0.145 - 0.39 - $hrs}]
+    }
+    lassign [lindex $rs_rows 0] y_first top_bar_lo top_bar_hi
+    lassign [lindex $rs_rows end] y_last bar_lo bar_hi
+    rect m3 [expr {$xm - $rs_half - 1.25}] [expr {$bar_lo + 0.01}] [expr {$xm - $rs_half - 0.65}] [expr {$top_bar_hi - 0.01}]
+    pin NB m1 [expr {$xm - $rs_half - 1.3}] $bar_lo [expr {$xm - $rs_half + 1.0}] $bar_hi
+    set nr_lo $tap_y
+    ring ptap $nx0 $nr_lo $nx1 $nr_hi
+    rect m1 [expr {$xm - 20.3}] $nr_hi [expr {$xm - 19.7}] $ring_lo
+
+    set yp [expr {$nr_lo - 1.5 - 1.4 - [tcl::mathfunc::max {*}$pws] / 2.0}]
+    set p_devices [list xmrp $xrp [lindex $pws 0] $s(rp_nf) xmrm $xm [lindex $pws 1] $s(rm_nf) xmcp $xcm [lindex $pws 2] $s(cp_nf)]
+    set gate_lo 1e9
+    set gate_hi -1e9
+    foreach {name x pw nf} $p_devices {
+        fet $name sky130_fd_pr__pfet_01v8 $pw $s(ref_p_l) $nf $x $yp
+        lassign [pad_range $name top] lo hi
+        set gate_lo [expr {min($gate_lo, $lo)}]
+        set gate_hi [expr {max($gate_hi, $hi + 0.1)}]
+    }
+    set hp [expr {[lindex $pws 0] / 2.0}]
+    set gaps [list [expr {$xm - $rm_half - 0.75}] [expr {$xm + $rm_half + 0.75}]]
+    set pr_bar [gate_bar xmrp top [expr {$xrp - $rp_half + 0.145}] [lindex $gaps 0]]
+    gate_bar xmrm top [lindex $gaps 0] [lindex $gaps 1]
+    gate_bar xmcp top [lindex $gaps 1] [expr {$xcm + $cp_half - 0.145}]
+    foreach x $gaps {
+        rect m1 [expr {$x - 0.55}] [expr {$yp + $gate_lo}] [expr {$x + 0.55}] [expr {$yp + $gate_hi}]
+    }
+    set pd1 [band xmrp 1 0.55 [expr {$hp - 0.05}]]
+    set pd2 [band xmrm 1 0.55 [expr {$hp - 0.05}]]
+    set pd3 [band xmcp 1 0.55 [expr {$hp - 0.05}]]
+    foreach name {xmrp xmrm xmcp} {
+        set ps [band $name 0 [expr {-$hp + 0.05}] -0.55]
+    }
+    set px0 [expr {$xrp - $rp_half - 1.5}]
+    set px1 [expr {$xcm + $cp_half + 1.5}]
+    set pr_lo [expr {$yp - $hp - 1.4}]
+    set pr_hi [expr {$yp + [tcl::mathfunc::max {*}$pws] / 2.0 + 1.8}]
+    rect m2 [expr {$px0 - 0.2}] [lindex $ps 1] [expr {$px1 + 0.2}] [lindex $ps 3]
+    foreach x [list $px0 $px1] {
+        rect via1 [expr {$x - 0.13}] [expr {[lindex $ps 1] + 0.15}] [expr {$x + 0.13}] [expr {[lindex $ps 3] - 0.15}]
+    }
+    rect nwell [expr {$px0 - 0.5}] [expr {$pr_lo - 0.5}] [expr {$px1 + 0.5}] [expr {$pr_hi + 0.5}]
+    ring ntap $px0 $pr_lo $px1 $pr_hi
+    pin VDD m1 [expr {$px0 - 0.145}] [expr {$pr_lo - 0.145}] [expr {$px1 + 0.145}] [expr {$pr_lo + 0.145}]
+
+    # PR: MRP as a diode, and down from the XMRS drains
+    set tie [lindex [strips xmrp 1] 1]
     rect via1 [expr {$tie - 0.13}] [expr {[lindex $pr_bar 1] + 0.035}] [expr {$tie + 0.13}] [expr {[lindex $pr_bar 3] - 0.035}]
     rect m2 [expr {$tie - 0.3}] [lindex $pd1 1] [expr {$tie + 0.3}] [lindex $pr_bar 3]
-    set nw_lo [expr {$yp - $hpw - 1.4}]
-    set nw_hi [expr {$yp + $hpw + 1.8}]
-    set nw_x [expr {2.0 * $hp + 2.0}]
-    rect nwell [expr {$xm - $nw_x - 0.5}] [expr {$nw_lo - 0.5}] [expr {$xm + $nw_x + 0.5}] [expr {$nw_hi + 0.5}]
-    ring ntap [expr {$xm - $nw_x}] $nw_lo [expr {$xm + $nw_x}] $nw_hi
-    foreach band_box [list $ps1 $ps2] {
-        lassign $band_box bx0 by0 bx1 by1
-        rect m2 $bx0 $nw_lo $bx1 $by1
-        rect via1 [expr {$bx0 + 0.1}] [expr {$nw_lo - 0.13}] [expr {$bx1 - 0.1}] [expr {$nw_lo + 0.13}]
-    }
-    pin VDD m1 [expr {$xm - $nw_x - 0.145}] [expr {$nw_lo - 0.145}] [expr {$xm + $nw_x + 0.145}] [expr {$nw_lo + 0.145}]
-
-    # PR from MRP's drain up to MRS's drain
-    set prx [expr {$xm - 2.0}]
-    stack 2 3 [expr {$prx - 0.2}] [expr {[lindex $pd1 1] + 0.1}] [expr {$prx + 0.2}] [expr {[lindex $pd1 3] - 0.1}]
-    stack 2 3 [expr {$prx - 0.2}] [expr {[lindex $rs_d 1] + 0.1}] [expr {$prx + 0.2}] [expr {[lindex $rs_d 3] - 0.1}]
-    rect m3 [expr {$prx - 0.3}] [lindex $pd1 1] [expr {$prx + 0.3}] [lindex $rs_d 3]
+    stack 2 3 [expr {$x_pr - 0.25}] [expr {[lindex $pd1 1] + 0.1}] [expr {$x_pr + 0.25}] [expr {[lindex $pd1 3] - 0.1}] 0.05
+    rect m3 [expr {$x_pr - 0.3}] [lindex $pd1 1] [expr {$x_pr + 0.3}] [expr {$y_first + $hrs - 0.05}]
 
     # NT: the array spine down through MRD's drain and MRM's drain to the hold capacitor
-    set ntx [expr {$xm + 2.0}]
-    stack 2 4 [expr {$ntx - 0.2}] [expr {[lindex $rd_d 1] + 0.1}] [expr {$ntx + 0.2}] [expr {[lindex $rd_d 3] - 0.1}]
-    stack 2 3 [expr {$ntx - 0.2}] [expr {[lindex $pd2 1] + 0.1}] [expr {$ntx + 0.2}] [expr {[lindex $pd2 3] - 0.1}]
-    rect m3 [expr {$ntx - 0.3}] [lindex $pd2 1] [expr {$ntx + 0.3}] [lindex $rd_d 3]
-    rect m4 [expr {$xm - 0.5}] [lindex $rd_d 1] [expr {$xm + 0.5}] [expr {$ytop + $hw + 1.0}]
-    rect m4 [expr {$xm - 0.5}] [lindex $rd_d 1] [expr {$ntx + 0.3}] [lindex $rd_d 3]
-    set hc [expr {$s(nt_cap_side) / 2.0}]
-    set cy [expr {$nw_lo - 3.0 - $hc - 0.2}]
-    mim xcnt $s(nt_cap_side) [expr {$xm + 0.73}] $cy
+    stack 2 4 [expr {$xm - 0.2}] [expr {[lindex $pd2 1] + 0.1}] [expr {$xm + 0.2}] [expr {[lindex $pd2 3] - 0.1}] 0.05
+    set hn [expr {$s(nt_cap_side) / 2.0}]
+    set hv [expr {$s(vc_cap_side) / 2.0}]
+    set cap_top [expr {$pr_lo - 3.0}]
+    mim xcnt $s(nt_cap_side) [expr {$xm + 0.73}] [expr {$cap_top - 0.2 - $hn}]
+    mim xcvc $s(vc_cap_side) $x_vc [expr {$cap_top - 0.2 - $hv}]
     lassign [mim_get xcnt top] tx0 ty0 tx1 ty1
-    rect m4 [expr {$xm - 0.5}] [expr {$ty1 - 1.0}] [expr {$xm + 0.5}] [lindex $rd_d 1]
+    rect m4 [expr {$xm - 0.5}] [expr {$ty1 - 1.0}] [expr {$xm + 0.5}] [expr {$ytop + $hw + 1.0}]
+
+    # VC: MCP's drain up to MCD, and from the hold capacitor up to the cascodes on met5
+    stack 2 5 [expr {$x_vc - 0.7}] [expr {[lindex $pd3 1] + 0.1}] [expr {$x_vc + 0.7}] [expr {[lindex $pd3 1] + 1.5}] 0.1
+    rect m3 [expr {$x_vc - 0.3}] [lindex $pd3 1] [expr {$x_vc + 0.3}] [expr {[lindex $vc_bar 1] + 0.355}]
+    mim_top_up xcvc
+    lassign [mim_get xcvc top] vx0 vy0 vx1 vy1
+    rect m5 [expr {$x_vc - 0.8}] [expr {$vy1 - 2.0}] [expr {$x_vc + 0.8}] [expr {$vc_hi + 0.1}]
+    rect m5 [expr {$xm - 0.8}] [expr {$vc_lo - 0.1}] [expr {$x_vc + 0.8}] [expr {$vc_hi + 0.1}]
+
+    # hold capacitor bottoms joined, then up to the NMOS ring
     lassign [mim_get xcnt bottom] bx0 by0 bx1 by1
-    rect m3 [expr {$bx0 + 0.2}] [expr {$by1 - 0.5}] [expr {$bx0 + 1.2}] [expr {$ref_lo + 0.2}]
-    stack 1 3 [expr {$bx0 + 0.35}] [expr {$ref_lo - 0.15}] [expr {$bx0 + 1.05}] [expr {$ref_lo + 0.15}] 0.05
-    if {$bx0 + 0.2 < $xm - $ref_x} {
-        error "hold capacitor is wider than the reference ring"
-    }
+    lassign [mim_get xcvc bottom] cx0 cy0 cx1 cy1
+    rect m3 [expr {$bx1 - 1.0}] [expr {$by1 - 1.2}] [expr {$cx0 + 1.0}] [expr {$by1 - 0.2}]
+    rect m3 [expr {$bx0 + 0.2}] [expr {$by1 - 0.5}] [expr {$bx0 + 1.2}] [expr {$nr_lo + 0.2}]
+    stack 1 3 [expr {$bx0 + 0.35}] [expr {$nr_lo - 0.15}] [expr {$bx0 + 1.05}] [expr {$nr_lo + 0.15}] 0.05
 }
 
 # YERVA_CAP_BANK
@@ -908,7 +1060,10 @@ proc draw_cap_bank {} {
     set sf $s(switch_finger)
     set hw [expr {$sf / 2.0}]
     set bits [llength $s(plate_sides)]
-    set rx 6.5
+    fet_dims probe sky130_fd_pr__nfet_01v8 $sf $s(switch_l) [expr {round([lindex $s(switch_w) end] / $sf)}] 0 0
+    set rx [expr {[diff_half probe] + 2.5}]
+    set ring_x [expr {$rx + 1.5}]
+    set cap_x [expr {$ring_x + 1.5}]
 
     # Inverters, PMOS row in its own well and NMOS row inside the ring
     set yp 0.0
@@ -988,15 +1143,15 @@ proc draw_cap_bank {} {
         rect m4 [expr {$xinv($k) - 0.25}] $ring_lo [expr {$xinv($k) + 0.25}] [expr {$y + $hw + 1.0}]
 
         # A and C on met3 to the bottom plates and up to the bias resistors
-        set xc [expr {-9.5 - $h - 0.93}]
+        set xc [expr {-$cap_x - $h - 0.93}]
         mim xcp$k $side $xc $y
         mim xcn$k $side [expr {-$xc}] $y h
         mim_top_up xcp$k 0.6
         mim_top_up xcn$k 0.6
-        lassign [poly_res xra$k $l [expr {-$rx}] $y] a_top bb_left
-        lassign [poly_res xrc$k $l $rx $y] c_top bb_right
-        rect m3 -9.8 [expr {[lindex $ab 1] + 0.05}] [expr {[lindex $ab 0] + 0.65}] [expr {[lindex $ab 3] - 0.05}]
-        rect m3 [expr {[lindex $cb 2] - 0.65}] [expr {[lindex $cb 1] + 0.05}] 9.8 [expr {[lindex $cb 3] - 0.05}]
+        lassign [poly_res xra$k $s(bias_res_w) $l [expr {-$rx}] $y] a_top bb_left
+        lassign [poly_res xrc$k $s(bias_res_w) $l $rx $y] c_top bb_right
+        rect m3 [expr {-$cap_x - 0.3}] [expr {[lindex $ab 1] + 0.05}] [expr {[lindex $ab 0] + 0.65}] [expr {[lindex $ab 3] - 0.05}]
+        rect m3 [expr {[lindex $cb 2] - 0.65}] [expr {[lindex $cb 1] + 0.05}] [expr {$cap_x + 0.3}] [expr {[lindex $cb 3] - 0.05}]
         foreach pad [list $a_top $c_top] wire [list $ab $cb] {
             lassign $pad px0 py0 px1 py1
             stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
@@ -1017,8 +1172,8 @@ proc draw_cap_bank {} {
         set top_plate($k) [mim_get xcp$k top]
     }
     set ring_hi [expr {$y - 0.5}]
-    ring ptap -8.0 $ring_lo 8.0 $ring_hi
-    pin VSS m1 -8.145 [expr {$ring_hi - 2.0}] -7.855 [expr {$ring_hi - 1.0}]
+    ring ptap [expr {-$ring_x}] $ring_lo $ring_x $ring_hi
+    pin VSS m1 [expr {-$ring_x - 0.145}] [expr {$ring_hi - 2.0}] [expr {-$ring_x + 0.145}] [expr {$ring_hi - 1.0}]
 
     # Tank straps over the top plates
     set strap_lo [expr {[lindex $top_plate(0) 1] + 0.3}]
