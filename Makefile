@@ -4,7 +4,7 @@ CONFIG := signoff/yerva.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff vco nyquist tune trip describing layout layout-png clean
+.PHONY: all test pytest signoff vco nyquist tune trip describing layout layout-png extracted clean
 
 all: rtl
 
@@ -41,6 +41,15 @@ build/layout/yerva_%.gds: layout/core.tcl
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)
+
+# Magic extracts every finger as a transistor of its own, which makes the extracted core about
+# thirty times slower to simulate, so the parallel fingers are merged before the benches use it.
+extracted: layout
+	$(SIGNOFF) extract -j 2 -D netlist= signoff/core.toml $(CORE_CELLS:%=yerva_%)
+	@mkdir -p build/merged
+	for cell in $(CORE_CELLS); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/yerva_$$cell.spice build/merged/yerva_$$cell.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+
+import re
+import sys
+
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+MOSFET_PARAMETERS = ("w", "l", "ad", "as", "pd", "ps")
+VALUE = re.compile(r"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|[afpnumkgt])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+PARAMETER = re.compile(r"\w+=\S+$")
+
+
+class ParseError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Numbered lines with their '+' continuations joined."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines or not lines[-1][1].strip() or lines[-1][1].lstrip().startswith("*"):
+                raise ParseError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line.rstrip()))
+    return lines
+
+
+def spice_number(text, where):
+    match = VALUE.match(text)
+    if not match:
+        raise ParseError(f"{where}: '{text}' is not a number")
+    suffix = match.group(4).lower() if match.group(4) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+def parse_mosfet(fields, where):
+    name, drain, gate, source, bulk, model = fields[:6]
+    device = {"name": name, "drain": drain, "gate": gate, "source": source, "bulk": bulk,
+              "model": model}
+    for field in fields[6:]:
+        parameter, _, value = field.partition("=")
+        parameter = parameter.lower()
+        if parameter not in MOSFET_PARAMETERS or parameter in device:
+            raise ParseError(f"{where}: unexpected MOSFET parameter '{field}'")
+        device[parameter] = spice_number(value, where)
+    missing = [parameter for parameter in MOSFET_PARAMETERS if parameter not in device]
+    if missing:
+        raise ParseError(f"{where}: MOSFET without {', '.join(missing)}")
+    return device
+
+
+def check_element(fields, where):
+    """An element kept as it is must still read as nets, then a value or a model with parameters."""
+    head = fields[0][0].upper()
+    if head in "CR":
+        if len(fields) != 4 or not VALUE.match(fields[3]):
+            raise ParseError(f"{where}: cannot read '{' '.join(fields)}' as a two-terminal element")
+        return
+    named = [k for k, field in enumerate(fields) if "=" in field]
+    model = named[0] - 1 if named else len(fields) - 1
+    if head not in "DX" or model < 2 or not all(PARAMETER.match(field) for field in fields[model + 1:]):
+        raise ParseError(f"{where}: cannot read '{' '.join(fields)}'")
+
+
+def merge(text):
+    """The netlist with parallel fingers as one instance each and every other line as it was.
+
+    Fingers are parallel when model, length, gate and bulk agree and drain and source are the
+    same pair of nets in either order. A flipped finger adds its source junction to the drain's.
+    """
+    out = []
+    groups = {}
+    for line_number, line in logical_lines(text):
+        where = f"line {line_number}"
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            out.append(line)
+            continue
+        if fields[0].startswith("."):
+            if fields[0].lower() not in (".subckt", ".ends", ".end"):
+                raise ParseError(f"{where}: unexpected directive '{fields[0]}'")
+            out.append(line)
+            continue
+        if fields[0][0].upper() == "X" and len(fields) >= 6 and MOSFET.match(fields[5]):
+            device = parse_mosfet(fields, where)
+            group_key = (device["model"], device["l"], device["gate"], device["bulk"],
+                         frozenset((device["drain"], device["source"])))
+            group = groups.get(group_key)
+            if group is None:
+                group = dict(device, nf=0, w=0.0, ad=0.0, pd=0.0, ps=0.0)
+                group["as"] = 0.0
+                groups[group_key] = group
+                out.append(group)
+            flipped = device["drain"] != group["drain"]
+            group["nf"] += 1
+            group["w"] += device["w"]
+            group["ad"] += device["as" if flipped else "ad"]
+            group["as"] += device["ad" if flipped else "as"]
+            group["pd"] += device["ps" if flipped else "pd"]
+            group["ps"] += device["pd" if flipped else "ps"]
+            continue
+        if any(MOSFET.match(field) for field in fields[1:]):
+            raise ParseError(f"{where}: MOSFET without four nets: '{line.strip()}'")
+        check_element(fields, where)
+        out.append(line)
+    return "\n".join(entry if isinstance(entry, str) else instance(entry) for entry in out) + "\n"
+
+
+def instance(group):
+    nets = " ".join(group[pin] for pin in ("drain", "gate", "source", "bulk"))
+    values = " ".join(f"{name}={group[name]:.10g}" for name in ("w", "l", "nf", "ad", "as", "pd", "ps"))
+    return f"{group['name']} {nets} {group['model']} {values}"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    source, target = sys.argv[1:]
+    try:
+        with open(source) as netlist:
+            merged = merge(netlist.read())
+    except (OSError, ParseError) as error:
+        sys.exit(f"{source}: {error}")
+    with open(target, "w") as netlist:
+        netlist.write(merged)
+
+
+if __name__ == "__main__":
+    main()
