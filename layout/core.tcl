@@ -1050,8 +1050,8 @@ proc draw_tail_dac {} {
 }
 
 # YERVA_CAP_BANK
-# Bit slices are stacked on the centre line, P plates left and N plates right, and each slice's
-# gate and bias reach their inverter below on a met4 line of their own.
+# Bit slices are stacked on the centre line above the bias resistors, P plates left and N plates
+# right, and each slice's gate reaches its inverter below on a met4 line of its own.
 proc draw_cap_bank {} {
     global cap_bank
     array set s [array get cap_bank]
@@ -1061,8 +1061,9 @@ proc draw_cap_bank {} {
     set hw [expr {$sf / 2.0}]
     set bits [llength $s(plate_sides)]
     fet_dims probe sky130_fd_pr__nfet_01v8 $sf $s(switch_l) [expr {round([lindex $s(switch_w) end] / $sf)}] 0 0
-    set rx [expr {[diff_half probe] + 2.5}]
-    set ring_x [expr {$rx + 1.5}]
+    set res_x 5.0
+    set res_pitch 2.2
+    set ring_x [expr {max([diff_half probe] + 2.5, $res_x + $res_pitch * ($bits - 1) + 1.0) + 1.5}]
     set cap_x [expr {$ring_x + 1.5}]
 
     # Inverters, PMOS row in its own well and NMOS row inside the ring
@@ -1113,14 +1114,40 @@ proc draw_cap_bank {} {
     rect mcon [expr {-$inv_x + 0.3}] [expr {$nw_tap - 0.085}] [expr {$inv_x - 0.3}] [expr {$nw_tap + 0.085}]
     pin VDD m1 [expr {-$inv_x}] [expr {$nw_tap - 0.145}] $inv_x [expr {$nw_tap + 0.145}]
 
+    # Bias resistors
+    # The six resistors stand in one block between the inverters and the slices, bit 0 innermost,
+    # so the slices stay compact and the tank straps short. Each bit's BB bar has its own height in
+    # the bottom pads.
+    set l [lindex $s(bias_res_l) 0]
+    set y_res [expr {$yn + 2.0 + $l / 2.0 + 2.05}]
+    for {set k 0} {$k < $bits} {incr k} {
+        if {[lindex $s(bias_res_l) $k] != $l} {
+            error "the bias resistors of one block must share a length"
+        }
+        set xres($k) [expr {$res_x + $res_pitch * $k}]
+        lassign [poly_res xra$k $s(bias_res_w) $l [expr {-$xres($k)}] $y_res] a_pad($k) a_bottom
+        lassign [poly_res xrc$k $s(bias_res_w) $l $xres($k) $y_res] c_pad($k) c_bottom
+        set bar_lo [expr {[lindex $a_bottom 1] + 0.1 + 0.7 * $k}]
+        foreach x [list [expr {-$xres($k)}] $xres($k)] {
+            rect via1 [expr {$x - 0.13}] [expr {$bar_lo + 0.1}] [expr {$x + 0.13}] [expr {$bar_lo + 0.4}]
+        }
+        rect m2 [expr {-$xres($k) - 0.3}] $bar_lo [expr {$xres($k) + 0.3}] [expr {$bar_lo + 0.5}]
+        set bbx [expr {$xinv($k) + 0.9}]
+        stack 2 4 [expr {$bbx - 0.16}] [expr {$bar_lo + 0.09}] [expr {$bbx + 0.16}] [expr {$bar_lo + 0.41}] 0.1
+        rect m4 [expr {$bbx - 0.25}] [expr {$ring_lo + 0.2}] [expr {$bbx + 0.25}] [expr {$bar_lo + 0.5}]
+        foreach pad [list $a_pad($k) $c_pad($k)] {
+            lassign $pad px0 py0 px1 py1
+            stack 1 4 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+        }
+    }
+
     # Bit slices
-    set y [expr {$yn + 1.5}]
+    set y [expr {$y_res + $l / 2.0 + 2.05 + 1.5}]
     for {set k 0} {$k < $bits} {incr k} {
         set side [lindex $s(plate_sides) $k]
         set h [expr {$side / 2.0}]
-        set l [lindex $s(bias_res_l) $k]
         set nf [expr {round([lindex $s(switch_w) $k] / $sf)}]
-        set half_height [expr {max($l / 2.0 + 2.3, $h + 0.2, 3.5)}]
+        set half_height [expr {max($h + 0.2, 3.5)}]
         set y [expr {$y + $half_height}]
 
         # switch with A stripes high and C stripes low
@@ -1142,31 +1169,18 @@ proc draw_cap_bank {} {
         stack 2 4 [expr {$xinv($k) - 0.16}] [expr {$y + $hw + 0.64}] [expr {$xinv($k) + 0.16}] [expr {$y + $hw + 0.96}] 0.1
         rect m4 [expr {$xinv($k) - 0.25}] $ring_lo [expr {$xinv($k) + 0.25}] [expr {$y + $hw + 1.0}]
 
-        # A and C on met3 to the bottom plates and up to the bias resistors
+        # A and C on met3 to the bottom plates, and on met4 down to their resistors
         set xc [expr {-$cap_x - $h - 0.93}]
         mim xcp$k $side $xc $y
         mim xcn$k $side [expr {-$xc}] $y h
         mim_top_up xcp$k 0.6
         mim_top_up xcn$k 0.6
-        lassign [poly_res xra$k $s(bias_res_w) $l [expr {-$rx}] $y] a_top bb_left
-        lassign [poly_res xrc$k $s(bias_res_w) $l $rx $y] c_top bb_right
         rect m3 [expr {-$cap_x - 0.3}] [expr {[lindex $ab 1] + 0.05}] [expr {[lindex $ab 0] + 0.65}] [expr {[lindex $ab 3] - 0.05}]
         rect m3 [expr {[lindex $cb 2] - 0.65}] [expr {[lindex $cb 1] + 0.05}] [expr {$cap_x + 0.3}] [expr {[lindex $cb 3] - 0.05}]
-        foreach pad [list $a_top $c_top] wire [list $ab $cb] {
-            lassign $pad px0 py0 px1 py1
-            stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
-            rect m3 [expr {$px0 - 0.1}] [expr {[lindex $wire 1] + 0.05}] [expr {$px1 + 0.1}] $py1
+        foreach x [list [expr {-$xres($k)}] $xres($k)] wire [list $ab $cb] pad [list $a_pad($k) $c_pad($k)] {
+            stack 3 4 [expr {$x - 0.2}] [expr {[lindex $wire 1] + 0.2}] [expr {$x + 0.2}] [expr {[lindex $wire 3] - 0.2}] 0.05
+            rect m4 [expr {$x - 0.25}] [expr {[lindex $pad 3] - 0.65}] [expr {$x + 0.25}] [expr {[lindex $wire 3] - 0.15}]
         }
-
-        # BB joins both resistor bottoms, then drops to the inverter output
-        lassign $bb_left px0 py0 px1 py1
-        foreach x [list [expr {-$rx}] $rx] {
-            rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
-        }
-        rect m2 [expr {-$rx - 0.3}] $py0 [expr {$rx + 0.3}] [expr {$py0 + 0.7}]
-        set bbx [expr {$xinv($k) + 0.9}]
-        stack 2 4 [expr {$bbx - 0.16}] [expr {$py0 + 0.19}] [expr {$bbx + 0.16}] [expr {$py0 + 0.51}] 0.1
-        rect m4 [expr {$bbx - 0.25}] [expr {$ring_lo + 0.2}] [expr {$bbx + 0.25}] [expr {$py0 + 0.55}]
 
         set y [expr {$y + $half_height + 1.5}]
         set top_plate($k) [mim_get xcp$k top]
