@@ -926,7 +926,6 @@ proc draw_tail_dac {} {
     set x_vc $xcm
 
     # Diode row: XMRD on the centre line, XMCD under the VC column
-    set yrow $yd
     fet xmrd sky130_fd_pr__nfet_01v8 $rdw $s(sink_l) $s(rd_nf) $xm $yd
     set rd_d [band xmrd 1 0.55 [expr {$hrd - 0.05}]]
     set rd_s [band xmrd 0 [expr {-$hrd + 0.05}] -0.55]
