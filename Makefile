@@ -42,8 +42,8 @@ build/layout/yerva_%.gds: layout/core.tcl
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)
 
-# Magic extracts every finger as a transistor of its own, which makes the extracted core about
-# thirty times slower to simulate, so the parallel fingers are merged before the benches use it.
+# Magic extracts every finger as a transistor of its own, which makes the extracted core many
+# times slower to simulate, so the parallel fingers are merged before the benches use it.
 extracted: layout
 	$(SIGNOFF) extract -j 2 -D netlist= signoff/core.toml $(CORE_CELLS:%=yerva_%)
 	@mkdir -p build/merged
