@@ -37,6 +37,7 @@ array set cap_bank {
     switch_w {32 64 128}   switch_finger 4   switch_l 0.15
     bias_res_w 0.35   bias_res_l {100 100 100}
     inv_pw 1   inv_nw 0.5   inv_l 0.15
+    vbk_mos_w 1   vbk_mos_l 1   vbk_res_l 170   vbk_cap_side 10
 }
 
 # GEOMETRY HELPERS
@@ -1088,7 +1089,7 @@ proc draw_cap_bank {} {
         stack 2 4 [expr {$x - 0.16}] [expr {$ring_lo - 0.16}] [expr {$x + 0.16}] [expr {$ring_lo + 0.16}] 0.1
         pin B$k m2 [expr {$x - 0.2}] [expr {$ring_lo - 0.6}] [expr {$x + 0.2}] [expr {$ring_lo - 0.4}]
 
-        # drains joined on a met2 column to the right, sources to their taps on the left
+        # drains joined on a met2 column to the right, sources out to the left (PMOS to VBK)
         foreach {name y w} [list xip$k $yp $s(inv_pw) xin$k $yn $s(inv_nw)] {
             foreach sx [list $left $right] {
                 rect m1 [expr {$sx - 0.13}] [expr {$y - $w / 2.0}] [expr {$sx + 0.13}] [expr {$y + $w / 2.0}]
@@ -1100,8 +1101,9 @@ proc draw_cap_bank {} {
         rect m2 [expr {$x + 0.7}] [expr {$yp - 0.2}] [expr {$x + 1.1}] [expr {$yn + 0.2}]
         stack 2 4 [expr {$x + 0.74}] [expr {$ring_lo + 0.4}] [expr {$x + 1.06}] [expr {$ring_lo + 0.72}] 0.1
         set nw_tap [expr {$yp - $s(inv_pw) / 2.0 - 1.3}]
-        rect m2 [expr {$x - 1.1}] [expr {$nw_tap - 0.2}] [expr {$x - 0.7}] [expr {$yp + 0.15}]
-        rect via1 [expr {$x - 1.03}] [expr {$nw_tap - 0.13}] [expr {$x - 0.77}] [expr {$nw_tap + 0.13}]
+        set vbk_y [expr {$nw_tap - 1.0}]
+        rect m2 [expr {$x - 1.1}] [expr {$vbk_y - 0.3}] [expr {$x - 0.7}] [expr {$yp + 0.15}]
+        stack 2 4 [expr {$x - 1.06}] [expr {$vbk_y - 0.16}] [expr {$x - 0.74}] [expr {$vbk_y + 0.16}] 0.1
         rect m2 [expr {$x - 1.1}] [expr {$ring_lo - 0.2}] [expr {$x - 0.7}] [expr {$yn + 0.15}]
         rect via1 [expr {$x - 1.03}] [expr {$ring_lo - 0.13}] [expr {$x - 0.77}] [expr {$ring_lo + 0.13}]
     }
@@ -1140,8 +1142,54 @@ proc draw_cap_bank {} {
         }
     }
 
+    # Off-state bias
+    # XMK, XRK and XCK sit in the free column left of the ring, VBK runs on met4 under the
+    # inverters. XRK is drawn as two halves in series, so it fits beside the resistor block.
+    set y_slices [expr {$y_res + $l / 2.0 + 2.05 + 1.5}]
+    set x1 [expr {-$ring_x - 2.0}]
+    set x2 [expr {$x1 - $res_pitch}]
+    set half_l [expr {$s(vbk_res_l) / 2.0}]
+    set yk [expr {$ring_lo + 0.5 + $half_l / 2.0 + 2.05}]
+    lassign [poly_res xrk_0 $s(bias_res_w) $half_l $x1 $yk] k0_top k0_bottom
+    lassign [poly_res xrk_1 $s(bias_res_w) $half_l $x2 $yk] k1_top k1_bottom
+    rect m1 [expr {$x2 - 0.295}] [lindex $k0_top 1] [expr {$x1 + 0.295}] [lindex $k0_top 3]
+    rect m1 [expr {$x1 - 0.295}] [lindex $k0_bottom 1] [expr {-$ring_x + 0.145}] [lindex $k0_bottom 3]
+    lassign $k1_bottom px0 py0 px1 py1
+    stack 1 4 [expr {$px0 + 0.02}] [expr {$py0 + 0.1}] [expr {$px1 - 0.02}] [expr {$py0 + 0.6}] 0.05
+
+    set hk [expr {$s(vbk_cap_side) / 2.0}]
+    set yck [expr {[lindex $k0_top 3] + 1.5 + $hk + 0.2}]
+    if {$yck + $hk + 0.2 > $y_slices - 0.5} {
+        error "the VBK capacitor reaches the bit slices"
+    }
+    mim xck $s(vbk_cap_side) [expr {$x2 - 3.0}] $yck
+    lassign [mim_get xck top] tx0 ty0 tx1 ty1
+    rect m4 [expr {$x2 - 0.25}] [expr {$vbk_y - 0.26}] [expr {$x2 + 0.25}] [expr {$ty1 - 1.0}]
+    lassign [mim_get xck bottom] bx0 by0 bx1 by1
+    rect m3 [expr {$bx1 - 0.5}] [expr {$yck - 0.5}] [expr {-$ring_x + 0.3}] [expr {$yck + 0.5}]
+    stack 1 3 [expr {-$ring_x - 0.15}] [expr {$yck - 0.35}] [expr {-$ring_x + 0.15}] [expr {$yck + 0.35}] 0.05
+
+    # XMK from VDD, gate tied to its drain
+    set xk [expr {$x2 - 2.5}]
+    set ym [expr {$yp + 0.6}]
+    fet xmk sky130_fd_pr__nfet_01v8 $s(vbk_mos_w) $s(vbk_mos_l) 1 $xk $ym
+    lassign [strips xmk] mk_s mk_d
+    set mk_bar [gate_bar xmk top [expr {$xk - 0.2}] [expr {$xk + 1.3}]]
+    gate_bar xmk bottom [expr {$xk - 0.2}] [expr {$xk + 0.2}]
+    gate_to_strip xmk $mk_d top
+    lassign $mk_bar gx0 gy0 gx1 gy1
+    stack 1 2 [expr {$xk + 0.95}] [expr {$gy0 + 0.035}] [expr {$xk + 1.25}] [expr {$gy1 - 0.035}] 0.05
+    rect m2 [expr {$xk + 0.9}] [expr {$nw_tap - 0.2}] [expr {$xk + 1.3}] $gy1
+    rect m2 [expr {$xk + 0.9}] [expr {$nw_tap - 0.2}] [expr {-$inv_x + 0.5}] [expr {$nw_tap + 0.2}]
+    rect m1 [expr {-$inv_x}] [expr {$nw_tap - 0.2}] [expr {-$inv_x + 0.5}] [expr {$nw_tap + 0.2}]
+    rect via1 [expr {-$inv_x + 0.12}] [expr {$nw_tap - 0.13}] [expr {-$inv_x + 0.38}] [expr {$nw_tap + 0.13}]
+    rect m1 [expr {$xk - 1.9}] [expr {$ym - 0.25}] [expr {$mk_s + 0.115}] [expr {$ym + 0.25}]
+    stack 1 4 [expr {$xk - 1.85}] [expr {$ym - 0.2}] [expr {$xk - 1.45}] [expr {$ym + 0.2}] 0.05
+    rect m4 [expr {$xk - 1.9}] [expr {$vbk_y - 0.26}] [expr {$xk - 1.4}] [expr {$ym + 0.25}]
+    rect m4 [expr {$xk - 1.9}] [expr {$vbk_y - 0.26}] [expr {$xinv([expr {$bits - 1}]) - 0.6}] [expr {$vbk_y + 0.26}]
+
     # Bit slices
-    set y [expr {$y_res + $l / 2.0 + 2.05 + 1.5}]
+    set y $y_slices
     for {set k 0} {$k < $bits} {incr k} {
         set side [lindex $s(plate_sides) $k]
         set h [expr {$side / 2.0}]
