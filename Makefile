@@ -48,7 +48,8 @@ extracted: layout
 	$(SIGNOFF) extract -j 2 -D netlist= signoff/core.toml $(CORE_CELLS:%=yerva_%)
 	@mkdir -p build/merged
 	for cell in $(CORE_CELLS); do \
-		$(PYTHON) layout/merge_fingers.py build/extracted/yerva_$$cell.spice build/merged/yerva_$$cell.spice || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/yerva_$$cell.spice build/merged/yerva_$$cell.spice \
+			cells/yerva_$$cell.spice || exit 1; \
 	done
 
 clean:

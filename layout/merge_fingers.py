@@ -65,12 +65,36 @@ def check_element(fields, where):
         raise ParseError(f"{where}: cannot read '{' '.join(fields)}'")
 
 
-def merge(text):
+def group_key(device):
+    return (device["model"], device["l"], device["gate"].lower(), device["bulk"].lower(),
+            frozenset((device["drain"].lower(), device["source"].lower())))
+
+
+def schematic_names(text):
+    """Instance name of each MOSFET of a schematic by its group key, where that key is unique."""
+    names = {}
+    for line_number, line in logical_lines(text):
+        fields = line.split(";")[0].split()
+        if len(fields) >= 6 and fields[0][0].upper() == "X" and MOSFET.match(fields[5]):
+            where = f"schematic line {line_number}"
+            device = dict(zip(("name", "drain", "gate", "source", "bulk", "model"), fields[:6]))
+            lengths = [field for field in fields[6:] if field.lower().startswith("l=")]
+            if len(lengths) != 1:
+                raise ParseError(f"{where}: MOSFET without one length")
+            device["l"] = spice_number(lengths[0][2:], where)
+            names.setdefault(group_key(device), []).append(device["name"])
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
+
+
+def merge(text, names=None):
     """The netlist with parallel fingers as one instance each and every other line as it was.
 
     Fingers are parallel when model, length, gate and bulk agree and drain and source are the
     same pair of nets in either order. A flipped finger adds its source junction to the drain's.
+    A merged device takes the schematic's instance name where one device there has its key, so
+    benches can probe it as in the schematic.
     """
+    names = names or {}
     out = []
     groups = {}
     for line_number, line in logical_lines(text):
@@ -86,13 +110,13 @@ def merge(text):
             continue
         if fields[0][0].upper() == "X" and len(fields) >= 6 and MOSFET.match(fields[5]):
             device = parse_mosfet(fields, where)
-            group_key = (device["model"], device["l"], device["gate"], device["bulk"],
-                         frozenset((device["drain"], device["source"])))
-            group = groups.get(group_key)
+            key = group_key(device)
+            group = groups.get(key)
             if group is None:
                 group = dict(device, nf=0, w=0.0, ad=0.0, pd=0.0, ps=0.0)
                 group["as"] = 0.0
-                groups[group_key] = group
+                group["name"] = names.get(key, device["name"])
+                groups[key] = group
                 out.append(group)
             flipped = device["drain"] != group["drain"]
             group["nf"] += 1
@@ -106,6 +130,9 @@ def merge(text):
             raise ParseError(f"{where}: MOSFET without four nets: '{line.strip()}'")
         check_element(fields, where)
         out.append(line)
+    instances = [group["name"].lower() for group in groups.values()]
+    if len(set(instances)) != len(instances):
+        raise ParseError("two merged devices would share an instance name")
     return "\n".join(entry if isinstance(entry, str) else instance(entry) for entry in out) + "\n"
 
 
@@ -116,12 +143,16 @@ def instance(group):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
-    source, target = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]")
+    source, target = sys.argv[1:3]
     try:
+        names = {}
+        if len(sys.argv) == 4:
+            with open(sys.argv[3]) as schematic:
+                names = schematic_names(schematic.read())
         with open(source) as netlist:
-            merged = merge(netlist.read())
+            merged = merge(netlist.read(), names)
     except (OSError, ParseError) as error:
         sys.exit(f"{source}: {error}")
     with open(target, "w") as netlist:
