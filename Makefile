@@ -5,7 +5,7 @@ CONFIG := signoff/yerva.toml
 include rtl/rtl.mk
 
 .PHONY: all test pytest signoff vco nyquist tune trip describing buffer bank tail stress cm_kick \
-        bank_step mismatch crossings clean
+        bank_step mismatch crossings layout layout-png extracted clean
 
 all: rtl
 
@@ -15,25 +15,55 @@ test: rtl pytest rtl-tb signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
 # DESIGN RUNS, ONE BENCH AT THE TYPICAL CORNER WITHOUT MISMATCH
-vco nyquist tune trip describing buffer bank tail: rtl
+vco nyquist tune trip describing buffer bank tail: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
+# CORE LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := colpitts tail_dac cap_bank
+PYTHON_EXE ?= python3
+
+layout: $(CORE_CELLS:%=build/layout/yerva_%.gds)
+
+# One Magic run per cell, because a generated cell written into a second GDS in the same run
+# loses its poly resistor marker.
+build/layout/yerva_%.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/yerva_$*.log 2>&1 \
+		|| { tail -20 build/layout/yerva_$*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)
+
+# Magic extracts every finger as a transistor of its own, which makes the extracted core many
+# times slower to simulate, so the parallel fingers are merged before the benches use it.
+extracted: layout
+	$(SIGNOFF) extract -j 2 -D netlist= signoff/core.toml $(CORE_CELLS:%=yerva_%)
+	@mkdir -p build/merged
+	for cell in $(CORE_CELLS); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/yerva_$$cell.spice build/merged/yerva_$$cell.spice \
+			cells/yerva_$$cell.spice || exit 1; \
+	done
+
 # Benches whose rows sit at one other corner
-stress cm_kick: rtl
+stress cm_kick: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner ff_cold --samples 0
-bank_step: rtl
+bank_step: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner ss_hot --samples 0
 
 # RECORDED RUNS OUTSIDE CI
 # Each run goes on past a failure, and doc/verification.rst keeps the results with their commands.
 MISMATCH := build/mismatch
-mismatch: rtl
+mismatch: rtl extracted
 	-$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 30 --out $(MISMATCH)/trip-tt
 	-$(SIGNOFF) sim $(CONFIG) trip --corner ss_hot --samples 30 --out $(MISMATCH)/trip-ss_hot
 	-$(SIGNOFF) sim $(CONFIG) tail --corner tt --samples 30 --out $(MISMATCH)/tail-tt
@@ -42,7 +72,7 @@ mismatch: rtl
 # Slow and cold at the top supply, fast and hot at the bottom one, then passives against transistors
 CROSSINGS := build/crossings
 CROSSING_BENCHES := describing trip bank buffer tail stress vco
-crossings: rtl
+crossings: rtl extracted
 	-for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --samples 0 \
 	    --out $(CROSSINGS)/$$bench-ss_cold_1v98; \
@@ -50,7 +80,7 @@ crossings: rtl
 	    --out $(CROSSINGS)/$$bench-ff_hot_1v62; \
 	done
 	-for corner in ss_hot_rclow ff_cold_rchigh; do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out $(CROSSINGS)/$$bench-$$corner; \
 	done; done
 
