@@ -71,7 +71,8 @@ def group_key(device):
 
 
 def schematic_names(text):
-    """Instance name of each MOSFET of a schematic by its group key, where that key is unique."""
+    """Instance name and drain net of each MOSFET of a schematic by its group key, where that key
+    is unique."""
     names = {}
     for line_number, line in logical_lines(text):
         fields = line.split(";")[0].split()
@@ -82,7 +83,7 @@ def schematic_names(text):
             if len(lengths) != 1:
                 raise ParseError(f"{where}: MOSFET without one length")
             device["l"] = spice_number(lengths[0][2:], where)
-            names.setdefault(group_key(device), []).append(device["name"])
+            names.setdefault(group_key(device), []).append((device["name"], device["drain"]))
     return {key: found[0] for key, found in names.items() if len(found) == 1}
 
 
@@ -91,8 +92,8 @@ def merge(text, names=None):
 
     Fingers are parallel when model, length, gate and bulk agree and drain and source are the
     same pair of nets in either order. A flipped finger adds its source junction to the drain's.
-    A merged device takes the schematic's instance name where one device there has its key, so
-    benches can probe it as in the schematic.
+    A merged device takes the schematic's instance name and terminal order where one device there
+    has its key, so benches can probe it as in the schematic. Magic's choice of drain is arbitrary.
     """
     names = names or {}
     out = []
@@ -115,7 +116,10 @@ def merge(text, names=None):
             if group is None:
                 group = dict(device, nf=0, w=0.0, ad=0.0, pd=0.0, ps=0.0)
                 group["as"] = 0.0
-                group["name"] = names.get(key, device["name"])
+                name, drain = names.get(key, (device["name"], device["drain"]))
+                if drain.lower() != device["drain"].lower():
+                    group["drain"], group["source"] = device["source"], device["drain"]
+                group["name"] = name
                 groups[key] = group
                 out.append(group)
             flipped = device["drain"] != group["drain"]
