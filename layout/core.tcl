@@ -94,9 +94,10 @@ proc place {name type x y params {orient 0}} {
     identify $name
 }
 
-# A MOSFET of nf fingers of width finger, centred at x y, with no guard ring.
-proc fet {name type finger l nf x y} {
-    place $name $type $x $y [list w $finger l $l nf $nf guard 0]
+# A MOSFET of nf fingers of width finger, centred at x y, with no guard ring. Further generator
+# parameters, such as the via coverage of the stripes, may follow.
+proc fet {name type finger l nf x y {extra {}}} {
+    place $name $type $x $y [list w $finger l $l nf $nf guard 0 {*}$extra]
     fet_dims $name $type $finger $l $nf $x $y
 }
 
@@ -271,6 +272,48 @@ proc tap_line {x0 x1 y} {
     rect m1 $x0 [expr {$y - 0.145}] $x1 [expr {$y + 0.145}]
 }
 
+# LOCAL FRAMES
+# A part drawn once in a local frame is mirrored into place: fx and fy map local coordinates
+# through the frame's origin and the sign of each axis.
+proc frame {x y sx sy} {
+    global frame
+    set frame [list $x $y $sx $sy]
+}
+
+proc fx {x} {
+    global frame
+    return [expr {[lindex $frame 0] + [lindex $frame 2] * $x}]
+}
+
+proc fy {y} {
+    global frame
+    return [expr {[lindex $frame 1] + [lindex $frame 3] * $y}]
+}
+
+proc frect {layer x0 y0 x1 y1} {
+    rect $layer [fx $x0] [fy $y0] [fx $x1] [fy $y1]
+}
+
+proc fstack {low high x0 y0 x1 y1 {margin 0.1}} {
+    lassign [lsort -real [list [fx $x0] [fx $x1]]] gx0 gx1
+    lassign [lsort -real [list [fy $y0] [fy $y1]]] gy0 gy1
+    stack $low $high $gx0 $gy0 $gx1 $gy1 $margin
+}
+
+proc fpin {name layer x0 y0 x1 y1} {
+    frect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Band of a device in the frame, from a to b relative to its centre in local y.
+proc fband {name parity a b {overhang 0.2}} {
+    global frame
+    set sy [lindex $frame 3]
+    lassign [lsort -real [list [expr {$sy * $a}] [expr {$sy * $b}]]] low high
+    return [band $name $parity $low $high $overhang]
+}
+
 proc new_cell {name} {
     global top
     set top $name
@@ -279,219 +322,286 @@ proc new_cell {name} {
 }
 
 # YERVA_COLPITTS
+# Pair geometry, shared by the quadrants
+proc pair_geometry {} {
+    global colpitts pair
+    array set s [array get colpitts]
+    set w $s(finger)
+    set units [expr {round($s(pair_w) / $s(finger) / $s(unit_nf))}]
+    if {$units * $s(unit_nf) * $s(finger) != $s(pair_w) || $s(rows) != 4 || $units % 4 != 0} {
+        error "pair of $s(pair_w) um does not split into four quadrant rows of $s(unit_nf)-finger units"
+    }
+    set cols [expr {$units / 4}]
+    set row_nf [expr {$cols * $s(unit_nf)}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) $row_nf 0 0
+    set hd [diff_half probe]
+    set cp [expr {$s(unit_nf) * [fet_get probe pitch]}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 0 0
+    set hdd [diff_half probe]
+    set ring_out -5.0
+    set xc [expr {$ring_out + 2.695 + $hd}]
+    set pd [expr {$w + 1.5}]
+    array set pair [list w $w hw [expr {$w / 2.0}] hd $hd hdd $hdd cp $cp cols $cols row_nf $row_nf \
+        xc $xc pd $pd dx [expr {$hd + 0.7 + $hdd}] ring_out $ring_out ring_in [expr {2.0 * $xc - $ring_out}] \
+        ring_y [expr {$pd / 2.0 + $w / 2.0 + 1.4}] strap 2.6 plate_edge -8.0 plate_shift -3.0]
+}
+
+# One quadrant of the pair with its half of C1, in the current frame. Local x runs from the C1
+# side towards the centre line, local y from the outer row to the inner one. Each row is one
+# device of its units side by side, sharing their end stripes. Both rows put their drains on the
+# middle channel under the tank strap and their sources on the outer halves, where the source
+# lanes run on met3.
+proc draw_quadrant {q side} {
+    global colpitts pair frame
+    array set s [array get colpitts]
+    array set p [array get pair]
+    set sy [lindex $frame 3]
+    set half [expr {$p(pd) / 2.0}]
+    set pad_in [expr {$p(hw) + 0.16}]
+    set pad_out [expr {$p(hw) + 0.39}]
+    set x_first [expr {$p(xc) - $p(hd) - 0.435}]
+    set x_last [expr {$p(xc) + $p(hd) + 0.435}]
+    set tag [string tolower $side]
+
+    for {set k 0} {$k < 2} {incr k} {
+        set yk [expr {$k == 0 ? -$half : $half}]
+        set toward [expr {$k == 0 ? 1 : -1}]
+
+        # The generator's met1 covers only the half of each stripe that its band contacts, so drain
+        # and source stripes never face each other on met1.
+        if {$toward * $sy > 0} {
+            set vias {viasrc -40 viadrn 40}
+        } else {
+            set vias {viasrc 40 viadrn -40}
+        }
+        set name xm1${tag}_$q$k
+        fet $name sky130_fd_pr__nfet_01v8 $p(w) $s(pair_l) $p(row_nf) [fx $p(xc)] [fy $yk] $vias
+        lassign [fband $name 1 [expr {$toward * 0.8}] [expr {$toward * ($p(hw) - 0.05)}]] dx0 dy0 dx1 dy1
+        lassign [fband $name 0 [expr {-$toward * 0.8}] [expr {-$toward * ($p(hw) - 0.05)}]] sx0 sy0 sx1 sy1
+        set dmid [expr {($dy0 + $dy1) / 2.0}]
+        for {set c 0} {$c < $p(cols)} {incr c} {
+            set gx [fx [expr {$p(xc) + ($c - ($p(cols) - 1) / 2.0) * $p(cp)}]]
+            stack 2 4 [expr {$gx - 1.2}] [expr {$dy0 + 0.15}] [expr {$gx + 1.2}] [expr {$dy1 - 0.15}]
+            rect via4 [expr {$gx - 0.59}] [expr {$dmid - 0.59}] [expr {$gx + 0.59}] [expr {$dmid + 0.59}]
+            stack 2 3 [expr {$gx - 1.2}] [expr {$sy0 + 0.15}] [expr {$gx + 1.2}] [expr {$sy1 - 0.15}]
+        }
+
+        # source lane, from the C1 bottom plate out past the inner ring
+        frect m3 [expr {$p(plate_edge) - 0.2}] [expr {$yk - $toward * 2.3}] [expr {$p(ring_in) + 0.5}] [expr {$yk - $toward * 0.95}]
+
+        # source-side gate bar, out through the inner ring on met2
+        set g0 [expr {$yk - $toward * $pad_in}]
+        set g1 [expr {$yk - $toward * ($pad_out + 0.2)}]
+        frect m1 $x_first $g0 $x_last $g1
+        set gm [expr {($g0 + $g1) / 2.0}]
+        frect via1 [expr {$x_last - 0.35}] [expr {$gm - 0.13}] [expr {$x_last - 0.09}] [expr {$gm + 0.13}]
+        frect m2 [expr {$x_last - 0.4}] $g0 [expr {$p(ring_in) + 1.0}] $g1
+
+        # dummies, gate and stripes tied to the ring
+        foreach {name x ring} [list xd${tag}o_$q$k [expr {$p(xc) - $p(dx)}] $p(ring_out) \
+                xd${tag}i_$q$k [expr {$p(xc) + $p(dx)}] $p(ring_in)] {
+            set out [expr {$ring < $x ? -1 : 1}]
+            fet $name sky130_fd_pr__nfet_01v8 $p(w) $s(pair_l) 2 [fx $x] [fy $yk]
+            fband $name all [expr {$toward * 0.2}] [expr {$toward * ($p(hw) - 0.05)}] 0.1
+            frect m1 [expr {$ring + $out * 0.1}] $g0 [expr {$x - $out * 0.45}] [expr {$yk - $toward * ($pad_out + 0.1)}]
+            frect m1 [expr {$ring + $out * 0.1}] [expr {-$half + $pad_in}] [expr {$x - $out * 0.45}] [expr {$half - $pad_in}]
+            set edge [fx [expr {$x + $out * [fet_get $name pitch]}]]
+            gate_to_strip $name $edge [expr {$toward * $sy > 0 ? "bottom" : "top"}]
+            gate_to_strip $name $edge [expr {$toward * $sy > 0 ? "top" : "bottom"}]
+        }
+    }
+
+    # shared drain-side gate bar and the joins at both row ends
+    frect m1 $x_first [expr {-$half + $pad_in}] $x_last [expr {$half - $pad_in}]
+    foreach x0 [list $x_first [expr {$x_last - 0.3}]] {
+        frect m1 $x0 [expr {-$half - $pad_out - 0.2}] [expr {$x0 + 0.3}] [expr {$half + $pad_out + 0.2}]
+    }
+    lassign [lsort -real [list [fx $p(ring_out)] [fx $p(ring_in)]]] rx0 rx1
+    lassign [lsort -real [list [fy -$p(ring_y)] [fy $p(ring_y)]]] ry0 ry1
+    ring ptap $rx0 $ry0 $rx1 $ry1
+
+    # C1 beside the quadrant, top plates up to the tank strap through a row of via4 under it
+    set h1 [expr {$s(c1_side) / 2.0}]
+    set plates {}
+    for {set k 0} {$k < $s(c1_plates) / 2} {incr k} {
+        set x [expr {$p(plate_edge) - $h1 - 0.93 - $k * ($s(c1_side) + 3.0)}]
+        set name xc1${tag}_$q$k
+        mim $name $s(c1_side) [fx $x] [fy $p(plate_shift)] [expr {[lindex $frame 2] > 0 ? 0 : "h"}]
+        lassign [mim_get $name top] tx0 ty0 tx1 ty1
+        lassign [lsort -real [list [fy [expr {-$p(strap) + 0.35}]] [fy [expr {$p(strap) - 0.35}]]]] vy0 vy1
+        rect via4 [expr {$tx0 + 0.65}] $vy0 [expr {$tx1 - 0.65}] $vy1
+        lappend plates $x
+    }
+    set far [lindex $plates end]
+    frect m3 [expr {$far + $h1 + 0.93}] [expr {$p(plate_shift) - $h1 - 0.2}] \
+        [expr {$far + $h1 + 3.0 - 0.93}] [expr {$p(plate_shift) + $h1 + 0.2}]
+    frect m5 [expr {$far - $h1 - 0.235}] -$p(strap) [expr {$p(ring_in) + 0.5}] $p(strap)
+}
+
 proc draw_colpitts {} {
-    global colpitts
+    global colpitts pair
     array set s [array get colpitts]
     new_cell yerva_colpitts
+    pair_geometry
+    array set p [array get pair]
 
-    # Pair array
-    # Units of unit_nf fingers sit on a checkerboard, so both devices share one centroid. A units
-    # belong to the P side and put their drains on the upper half of the row, B units the reverse.
-    set w $s(finger)
-    set hw [expr {$w / 2.0}]
-    set units [expr {round($s(pair_w) / $s(finger) / $s(unit_nf))}]
-    if {$units * $s(unit_nf) * $s(finger) != $s(pair_w) || (2 * $units) % $s(rows) != 0} {
-        error "pair of $s(pair_w) um does not split into $s(rows) rows of $s(unit_nf)-finger units"
-    }
-    set cols [expr {2 * $units / $s(rows)}]
-    fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) $s(unit_nf) 0 0
-    set hd [diff_half probe]
-    set cp [expr {round((2.0 * $hd + 0.7) * 100.0) / 100.0}]
-    set rp [expr {$w + 5.0}]
-    set xr [expr {($cols - 1) * $cp}]
-    set xm [expr {$xr / 2.0}]
-    set ytop [expr {($s(rows) - 1) * $rp}]
-    set ymid [expr {$ytop / 2.0}]
-    set lane_in [expr {$hw + 0.7}]
-    set lane_out [expr {$hw + 2.2}]
-    set band_in 0.8
-    set band_out [expr {$hw - 0.05}]
-    set track(P) [list [expr {$hw + 0.8}] [expr {$hw + 1.2}]]
-    set track(N) [list [expr {$hw + 1.5}] [expr {$hw + 1.9}]]
-
-    for {set r 0} {$r < $s(rows)} {incr r} {
-        set y [expr {$r * $rp}]
-        for {set c 0} {$c < $cols} {incr c} {
-            set x [expr {$c * $cp}]
-            set side [expr {($r + $c) % 2 == 0 ? "P" : "N"}]
-            set sign [expr {$side eq "P" ? 1 : -1}]
-            set name xm1[string tolower $side]_${r}_$c
-            fet $name sky130_fd_pr__nfet_01v8 $w $s(pair_l) $s(unit_nf) $x $y
-
-            # drains to the tank strap, sources to their lane
-            set dlo [expr {$sign > 0 ? $band_in : -$band_out}]
-            set dhi [expr {$sign > 0 ? $band_out : -$band_in}]
-            band $name 1 $dlo $dhi
-            band $name 0 [expr {-$dhi}] [expr {-$dlo}]
-            stack 2 4 [expr {$x - 1.2}] [expr {$y + $dlo + 0.15}] [expr {$x + 1.2}] [expr {$y + $dhi - 0.15}]
-            set dmid [expr {$y + ($dlo + $dhi) / 2.0}]
-            rect via4 [expr {$x - 0.59}] [expr {$dmid - 0.59}] [expr {$x + 0.59}] [expr {$dmid + 0.59}]
-            stack 2 3 [expr {$x - 1.2}] [expr {$y - $dhi + 0.15}] [expr {$x + 1.2}] [expr {$y - $dlo - 0.15}]
-            rect m3 [expr {$x - 0.6}] [expr {$y - $sign * ($band_in + $band_out) / 2.0}] [expr {$x + 0.6}] [expr {$y - $sign * $lane_out}]
-
-            # gate bars joined on the right, then up to the side's gate track
-            set cx0 [expr {$x + $hd + 0.135}]
-            set cx1 [expr {$x + $hd + 0.435}]
-            gate_bar $name top [expr {$x - $hd + 0.145}] $cx1
-            gate_bar $name bottom [expr {$x - $hd + 0.145}] $cx1
-            lassign $track($side) tlo thi
-            lassign [pad_range $name bottom] blo bhi
-            rect m1 $cx0 [expr {$y + $blo - 0.1}] $cx1 [expr {$y + $thi + 0.1}]
-            rect via1 [expr {$cx0 + 0.02}] [expr {$y + $tlo + 0.07}] [expr {$cx1 - 0.02}] [expr {$y + $thi - 0.07}]
-        }
-
-        # dummies, shorted to the guard ring
-        fet_dims probe sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 0 0
-        set dx [expr {$hd + 0.7 + [diff_half probe]}]
-        foreach {name x outer} [list xdl_$r [expr {-$dx}] -5.1 xdr_$r [expr {$xr + $dx}] [expr {$xr + 5.1}]] {
-            fet $name sky130_fd_pr__nfet_01v8 $w $s(pair_l) 2 $x $y
-            band $name all [expr {-$band_out}] $band_out 0.1
-            set edge [lindex [strips $name] [expr {$outer < 0 ? 0 : 2}]]
-            foreach half {top bottom} {
-                gate_bar $name $half $outer [expr {$x - ($outer - $x) / abs($outer - $x) * 0.45}]
-                gate_to_strip $name $edge $half
-            }
-        }
-
-        # gate tracks, source lanes and tank straps of the row
-        lassign $track(P) tlo thi
-        rect m2 -6.6 [expr {$y + $tlo}] [expr {$xr + 3.0}] [expr {$y + $thi}]
-        lassign $track(N) tlo thi
-        rect m2 -3.0 [expr {$y + $tlo}] [expr {$xr + 6.6}] [expr {$y + $thi}]
-        rect m3 -9.5 [expr {$y - $lane_out}] [expr {$xr + 1.5}] [expr {$y - $lane_in}]
-        rect m3 -1.5 [expr {$y + $lane_in}] [expr {$xr + 9.5}] [expr {$y + $lane_out}]
-        rect m5 -10.5 [expr {$y + 0.8}] [expr {$xr + 1.5}] [expr {$y + $hw + 0.5}]
-        rect m5 -1.5 [expr {$y - $hw - 0.5}] [expr {$xr + 10.5}] [expr {$y - 0.8}]
-
-        # substrate taps between rows hold every drain within the latch-up distance
-        if {$r < $s(rows) - 1} {
-            tap_line -5.0 [expr {$xr + 5.0}] [expr {$y + $rp / 2.0 + 0.75}]
-        }
-    }
-    set ring_lo [expr {-$hw - 1.4}]
-    set ring_hi [expr {$ytop + $hw + 2.4}]
-    ring ptap -5.0 $ring_lo [expr {$xr + 5.0}] $ring_hi
-
-    # C1, top plate on the drain
-    set h1 [expr {$s(c1_side) / 2.0}]
-    set c1_pitch [expr {$s(c1_side) + 3.0}]
-    set c1_rows [expr {($s(c1_plates) + 1) / 2}]
-    set inner [expr {-9.5 - $h1 - 0.93}]
-    set c1_lo [expr {$ymid - ($c1_rows - 1) / 2.0 * $c1_pitch - $h1 - 0.2}]
-    set c1_hi [expr {$ymid + ($c1_rows - 1) / 2.0 * $c1_pitch + $h1 + 0.2}]
-    for {set k 0} {$k < $s(c1_plates)} {incr k} {
-        set x [expr {$inner - ($k % 2) * $c1_pitch}]
-        set y [expr {$ymid + ($k / 2 - ($c1_rows - 1) / 2.0) * $c1_pitch}]
-        mim xc1p[expr {$k + 1}] $s(c1_side) $x $y
-        mim_top_up xc1p[expr {$k + 1}]
-        mim xc1n[expr {$k + 1}] $s(c1_side) [expr {$xr - $x}] $y h
-        mim_top_up xc1n[expr {$k + 1}]
-    }
-    set outer [expr {$inner - $c1_pitch - $h1 - 0.93}]
-    rect m3 $outer $c1_lo -9.5 $c1_hi
-    rect m3 [expr {$xr - $outer}] $c1_lo [expr {$xr + 9.5}] $c1_hi
-    set band [expr {$h1 - 0.495}]
-    set c1_m5 [expr {($c1_rows - 1) / 2.0 * $c1_pitch + $band}]
-    for {set k 0} {$k < $c1_rows} {incr k} {
-        set y [expr {$ymid + ($k - ($c1_rows - 1) / 2.0) * $c1_pitch}]
-        rect m5 [expr {$outer + 1.0}] [expr {$y - $band}] -6.0 [expr {$y + $band}]
-        rect m5 [expr {$xr - $outer - 1.0}] [expr {$y - $band}] [expr {$xr + 6.0}] [expr {$y + $band}]
+    # Pair quadrants
+    # Each device is split over two diagonal quadrants (P bottom left and top right), so both share
+    # one centroid, every quadrant holds one device only and the tank straps of the two sides
+    # never run side by side. Each half (the bottom and the top pair of quadrants) has its own C1,
+    # C2 and gate bypass, so the links between the halves carry little current.
+    set q_pitch 25.0
+    set xm [expr {$p(ring_in) + 8.5}]
+    set ym [expr {$q_pitch / 2.0}]
+    set x_right [expr {2.0 * $xm}]
+    foreach {q side x y sx sy} [list lb P 0 0 1 1  rb N $x_right 0 -1 1 \
+            lt N 0 $q_pitch 1 -1  rt P $x_right $q_pitch -1 -1] {
+        frame $x $y $sx $sy
+        draw_quadrant $q $side
     }
 
-    # Spines
-    set ybot [expr {min($c1_lo, -$lane_out)}]
-    rect m5 -10.5 [expr {$ymid - $c1_m5}] -6.0 [expr {max($ymid + $c1_m5, $ytop + $hw + 0.5)}]
-    rect m5 [expr {$xr + 6.0}] [expr {min($ymid - $c1_m5, -$hw - 0.5)}] [expr {$xr + 10.5}] [expr {$ymid + $c1_m5}]
-    pin TANKP m5 -10.5 [expr {$ymid - 1.0}] -6.0 [expr {$ymid + 1.0}]
-    pin TANKN m5 [expr {$xr + 6.0}] [expr {$ymid - 1.0}] [expr {$xr + 10.5}] [expr {$ymid + 1.0}]
+    # pins on the bottom quadrants, and the rings of each side joined
+    set st $p(strap)
+    set lane_lo [expr {$p(pd) / 2.0 + 0.95}]
+    set lane_hi [expr {$p(pd) / 2.0 + 2.3}]
+    foreach {tank source sx} {TANKP SP 1 TANKN SN -1} {
+        frame [expr {$sx > 0 ? 0 : $x_right}] 0 $sx 1
+        fpin $tank m5 [expr {$p(plate_edge) + 0.2}] -1.0 [expr {$p(ring_out) - 0.4}] 1.0
+        fpin $source m3 [expr {$p(plate_edge) + 0.2}] -$lane_hi [expr {$p(ring_out) - 0.4}] -$lane_lo
+        frect m1 [expr {$p(ring_out) - 0.145}] [expr {$p(ring_y) - 0.1}] [expr {$p(ring_out) + 0.145}] \
+            [expr {$q_pitch - $p(ring_y) + 0.1}]
+    }
+    frame 0 0 1 1
+    fpin VSS m1 [expr {$p(ring_out) - 0.145}] -1.0 [expr {$p(ring_out) + 0.145}] 1.0
+    foreach x [list $p(ring_in) [expr {$x_right - $p(ring_in)}]] {
+        rect m1 [expr {$x - 0.145}] [expr {$p(ring_y) - 0.1}] [expr {$x + 0.145}] [expr {$q_pitch - $p(ring_y) + 0.1}]
+    }
+    rect m1 $p(ring_in) [expr {$ym - 0.145}] [expr {$x_right - $p(ring_in)}] [expr {$ym + 0.145}]
 
-    # C2 below the array, with its own pair of buses
+    # Tank crossing
+    # The P strap rises left of the centre line and crosses over at yp, the N strap rises further
+    # right and crosses over at yn, under the P riser on met4. A P and an N riser run side by side
+    # only between the two crossovers.
+    set t 0.9
+    set a 2.5
+    set b 6.5
+    set yp [expr {$ym - 3.0}]
+    set yn [expr {$ym + 3.0}]
+    set top [expr {$q_pitch + $st}]
+    rect m5 $p(ring_in) -$st [expr {$xm - $a + $t}] $st
+    rect m5 [expr {$xm - $a - $t}] -$st [expr {$xm - $a + $t}] [expr {$yp + $t}]
+    rect m5 [expr {$xm - $a - $t}] [expr {$yp - $t}] [expr {$xm + $a + $t}] [expr {$yp + $t}]
+    rect m5 [expr {$xm + $a - $t}] [expr {$yp - $t}] [expr {$xm + $a + $t}] $top
+    rect m5 [expr {$xm + $a - $t}] [expr {$q_pitch - $st}] [expr {$x_right - $p(ring_in)}] $top
+
+    set gap_left [expr {$xm + $a - $t - 1.7}]
+    set gap_right [expr {$xm + $a + $t + 1.7}]
+    rect m5 [expr {$xm + $b - $t}] -$st [expr {$x_right - $p(ring_in)}] $st
+    rect m5 [expr {$xm + $b - $t}] -$st [expr {$xm + $b + $t}] [expr {$yn + $t}]
+    rect m5 $gap_right [expr {$yn - $t}] [expr {$xm + $b + $t}] [expr {$yn + $t}]
+    rect m5 [expr {$xm - $b - $t}] [expr {$yn - $t}] $gap_left [expr {$yn + $t}]
+    rect m5 [expr {$xm - $b - $t}] [expr {$yn - $t}] [expr {$xm - $b + $t}] $top
+    rect m5 $p(ring_in) [expr {$q_pitch - $st}] [expr {$xm - $b + $t}] $top
+    foreach x [list [expr {$gap_left - 1.5}] [expr {$gap_right + 0.32}]] {
+        rect via4 $x [expr {$yn - 0.59}] [expr {$x + 1.18}] [expr {$yn + 0.59}]
+    }
+    rect m4 [expr {$gap_left - 1.7}] [expr {$yn - $t}] [expr {$gap_right + 1.7}] [expr {$yn + $t}]
+
+    # Source links, each under its own tank strap, SN under SP on met2
+    set u 0.4
+    set lane_top [expr {$q_pitch - $lane_lo}]
+    rect m3 $p(ring_in) $lane_lo [expr {$xm - $a + $u}] $lane_hi
+    rect m3 [expr {$xm - $a - $u}] $lane_lo [expr {$xm - $a + $u}] [expr {$yp + $u}]
+    rect m3 [expr {$xm - $a - $u}] [expr {$yp - $u}] [expr {$xm + $a + $u}] [expr {$yp + $u}]
+    rect m3 [expr {$xm + $a - $u}] [expr {$yp - $u}] [expr {$xm + $a + $u}] $lane_top
+    rect m3 [expr {$xm + $a - $u}] [expr {$q_pitch - $lane_hi}] [expr {$x_right - $p(ring_in)}] $lane_top
+
+    set cut_left [expr {$xm + $a - $u - 0.8}]
+    set cut_right [expr {$xm + $a + $u + 0.8}]
+    rect m3 [expr {$xm + $b - $u}] $lane_lo [expr {$x_right - $p(ring_in)}] $lane_hi
+    rect m3 [expr {$xm + $b - $u}] $lane_lo [expr {$xm + $b + $u}] [expr {$yn + $u}]
+    rect m3 $cut_right [expr {$yn - $u}] [expr {$xm + $b + $u}] [expr {$yn + $u}]
+    rect m3 [expr {$xm - $b - $u}] [expr {$yn - $u}] $cut_left [expr {$yn + $u}]
+    rect m3 [expr {$xm - $b - $u}] [expr {$yn - $u}] [expr {$xm - $b + $u}] $lane_top
+    rect m3 $p(ring_in) [expr {$q_pitch - $lane_hi}] [expr {$xm - $b + $u}] $lane_top
+    foreach x [list [expr {$cut_left - 0.45}] [expr {$cut_right + 0.1}]] {
+        rect via2 $x [expr {$yn - 0.15}] [expr {$x + 0.3}] [expr {$yn + 0.15}]
+    }
+    rect m2 [expr {$cut_left - 0.55}] [expr {$yn - $u}] [expr {$cut_right + 0.5}] [expr {$yn + $u}]
+
+    # Gate links on met2, GN passing under GP on met1
+    set g_lo [expr {$p(pd) / 2.0 + $p(hw) + 0.16}]
+    set g_hi [expr {$p(pd) / 2.0 + $p(hw) + 0.59}]
+    set gx [expr {$xm - 4.65}]
+    rect m2 $p(ring_in) $g_lo [expr {$gx + 0.2}] $g_hi
+    rect m2 [expr {$gx - 0.2}] $g_lo [expr {$gx + 0.2}] [expr {$q_pitch - $g_lo}]
+    rect m2 [expr {$gx - 0.2}] [expr {$q_pitch - $g_hi}] [expr {$x_right - $p(ring_in)}] [expr {$q_pitch - $g_lo}]
+    set gx [expr {$xm + 4.65}]
+    set under [expr {$q_pitch - $p(ring_y) - 0.65}]
+    set drop [expr {$p(ring_in) + 0.55}]
+    rect m2 [expr {$gx - 0.2}] $g_lo [expr {$x_right - $p(ring_in)}] $g_hi
+    rect m2 [expr {$gx - 0.2}] $g_lo [expr {$gx + 0.2}] [expr {$under + 0.2}]
+    rect m1 [expr {$drop - 0.2}] [expr {$under - 0.2}] [expr {$gx + 0.2}] [expr {$under + 0.2}]
+    foreach x [list $drop $gx] {
+        rect via1 [expr {$x - 0.13}] [expr {$under - 0.13}] [expr {$x + 0.13}] [expr {$under + 0.13}]
+    }
+    rect m2 [expr {$drop - 0.2}] [expr {$under - 0.2}] [expr {$drop + 0.2}] [expr {$q_pitch - $g_lo}]
+
+    # C2 and gate bypass
+    # Each half has one C2 plate and one bypass plate on the centre line outside it. The left
+    # quadrant reaches the top plate on met4 and the right one the bottom plate on met3.
     set h2 [expr {$s(c2_side) / 2.0}]
-    set c2y [expr {min($ring_lo, $c1_lo) - 3.0 - $h2 - 0.2}]
-    set c2x [expr {$xm - $h2 - 0.93 - 1.0}]
-    mim xc2a $s(c2_side) $c2x $c2y
-    mim xc2b $s(c2_side) [expr {$xr - $c2x}] $c2y h
-    set base [expr {$c2y - $h2 - 0.2}]
-    set sp_bus [list [expr {$base - 1.5}] [expr {$base - 0.9}]]
-    set sn_bus [list [expr {$base - 2.8}] [expr {$base - 2.2}]]
-    set tab [list [expr {$c2x + $h2 - 1.4}] [expr {$c2x + $h2 + 0.4}]]
-
-    # SP spine to the lanes, C1, the C2A top plate and the SP bus
-    lassign $sp_bus lo hi
-    rect m3 -9.5 $lo -7.0 [expr {$ytop - $lane_in}]
-    rect via2 -9.3 [expr {$lo + 0.1}] -7.2 [expr {$hi - 0.1}]
-    rect m2 -9.5 $lo [expr {$xr - [lindex $tab 0]}] $hi
-    lassign [mim_get xc2a top] tx0 ty0 tx1 ty1
-    stack 3 4 -9.2 [expr {$c2y - 1.0}] -7.3 [expr {$c2y + 1.0}]
-    rect m4 -9.3 [expr {$c2y - 1.1}] [expr {$tx0 + 1.0}] [expr {$c2y + 1.1}]
-    pin SP m3 -9.5 [expr {$ymid - 1.0}] -7.0 [expr {$ymid + 1.0}]
-
-    # SN spine, the mirror image, on the lower bus
-    lassign $sn_bus lo hi
-    rect m3 [expr {$xr + 7.0}] $lo [expr {$xr + 9.5}] [expr {$ytop + $lane_out}]
-    rect via2 [expr {$xr + 7.2}] [expr {$lo + 0.1}] [expr {$xr + 9.3}] [expr {$hi - 0.1}]
-    rect m2 [lindex $tab 0] $lo [expr {$xr + 9.5}] $hi
-    stack 3 4 [expr {$xr + 7.3}] [expr {$c2y - 1.0}] [expr {$xr + 9.2}] [expr {$c2y + 1.0}]
-    rect m4 [expr {$xr - $tx0 - 1.0}] [expr {$c2y - 1.1}] [expr {$xr + 9.3}] [expr {$c2y + 1.1}]
-    pin SN m3 [expr {$xr + 7.0}] [expr {$ymid - 1.0}] [expr {$xr + 9.5}] [expr {$ymid + 1.0}]
-
-    # bottom plates reach the far side's bus
-    lassign $tab ax0 ax1
-    rect m3 $ax0 [expr {$base + 0.5}] $ax1 [lindex $sn_bus 0]
-    rect via2 [expr {$ax0 + 0.2}] [expr {[lindex $sn_bus 0] + 0.1}] [expr {$ax1 - 0.2}] [expr {[lindex $sn_bus 1] - 0.1}]
-    rect m3 [expr {$xr - $ax1}] [expr {$base + 0.5}] [expr {$xr - $ax0}] [lindex $sp_bus 0]
-    rect via2 [expr {$xr - $ax1 + 0.2}] [expr {[lindex $sp_bus 0] + 0.1}] [expr {$xr - $ax0 - 0.2}] [expr {[lindex $sp_bus 1] - 0.1}]
-
-    # Gate bypass above the array
     set hb [expr {$s(bypass_side) / 2.0}]
-    set base [expr {max($ring_hi, $c1_hi) + 1.5}]
-    set gn_bus [list $base [expr {$base + 0.6}]]
-    set gp_bus [list [expr {$base + 1.2}] [expr {$base + 1.8}]]
-    set cgy [expr {$base + 3.0 + $hb + 0.2}]
-    set cgx [expr {$xm - $hb - 0.93 - 1.0}]
-    mim xcga $s(bypass_side) $cgx $cgy
-    mim xcgb $s(bypass_side) [expr {$xr - $cgx}] $cgy h
-    set left [expr {$cgx - $hb - 0.93}]
-    set xrg [expr {$left - 2.5}]
-    set tab [list [expr {$cgx + $hb - 3.0}] [expr {$cgx + $hb - 1.0}]]
+    set c2y [expr {-$st - 2.0 - $h2 - 0.2}]
+    set cgy [expr {$c2y - $h2 - 0.2 - 1.5 - $hb - 0.2}]
+    set outer_lane [list [expr {-$lane_hi}] [expr {-$lane_lo}]]
+    set outer_gate [list [expr {-$g_hi}] [expr {-$g_lo}]]
+    set riser 1.2
+    foreach {sy c2 cg} {1 xc2a xcga -1 xc2b xcgb} {
+        frame 0 [expr {$sy > 0 ? 0 : $q_pitch}] 1 $sy
+        mim $c2 $s(c2_side) $xm [fy $c2y]
+        mim $cg $s(bypass_side) $xm [fy $cgy]
+        lassign [mim_get $c2 top] tx0
+        lassign [mim_get $c2 bottom] bx0 by0 bx1
 
-    # GP from its track spine to the upper bus and both bypass plates
-    lassign $track(P) tlo thi
-    rect m2 -6.6 $tlo -6.1 [lindex $gp_bus 1]
-    lassign $gp_bus lo hi
-    rect m2 [expr {$xrg - 0.5}] $lo [expr {$xr - [lindex $tab 0]}] $hi
-    stack 2 4 [expr {$left - 1.2}] [expr {$lo + 0.1}] [expr {$left - 0.4}] [expr {$hi - 0.1}]
-    lassign [mim_get xcga top] tx0 ty0 tx1 ty1
-    rect m4 [expr {$left - 1.3}] $lo [expr {$tx0 + 1.0}] [expr {$cgy + 1.0}]
+        # source of the left quadrant to the top plate, of the right one to the bottom plate
+        lassign $outer_lane l0 l1
+        set sx [expr {$p(ring_in) + 0.3}]
+        fstack 3 4 [expr {$sx - 0.16}] [expr {$l0 + 0.2}] [expr {$sx + 0.16}] [expr {$l1 - 0.2}]
+        frect m4 [expr {$sx - 0.26}] [expr {$c2y + $h2 - 1.5}] [expr {$tx0 + 1.0}] [expr {$l1 - 0.1}]
+        frect m3 [expr {$bx1 - 0.2}] $l0 [expr {$x_right - $p(ring_in)}] $l1
 
-    # GN, the mirror image on the lower bus
-    lassign $track(N) tlo thi
-    rect m2 [expr {$xr + 6.1}] $tlo [expr {$xr + 6.6}] [lindex $gn_bus 1]
-    lassign $gn_bus lo hi
-    rect m2 [lindex $tab 0] $lo [expr {$xr - $xrg + 0.5}] $hi
-    stack 2 4 [expr {$xr - $left + 0.4}] [expr {$lo + 0.1}] [expr {$xr - $left + 1.2}] [expr {$hi - 0.1}]
-    rect m4 [expr {$xr - $tx0 - 1.0}] $lo [expr {$xr - $left + 1.3}] [expr {$cgy + 1.0}]
+        # gate of the left quadrant to the bypass top plate, of the right one to its bottom plate
+        lassign $outer_gate o0 o1
+        set gl [expr {$p(ring_in) + $riser}]
+        set gr [expr {$x_right - $gl}]
+        frect m2 $p(ring_in) $o0 [expr {$gl + 0.2}] $o1
+        frect m2 [expr {$gl - 0.2}] [expr {$c2y - 3.5}] [expr {$gl + 0.2}] $o1
+        fstack 2 4 [expr {$gl - 0.16}] [expr {$c2y - 3.5}] [expr {$gl + 0.16}] [expr {$c2y - 3.18}]
+        frect m4 [expr {$gl - 0.26}] [expr {$cgy + $hb - 0.7}] [expr {$gl + 0.26}] [expr {$c2y - 3.08}]
+        frect m2 [expr {$gr - 0.2}] $o0 [expr {$x_right - $p(ring_in)}] $o1
+        frect m2 [expr {$gr - 0.2}] [expr {$cgy + $hb + 0.6}] [expr {$gr + 0.2}] $o1
+        frect via2 [expr {$gr - 0.15}] [expr {$cgy + $hb + 0.65}] [expr {$gr + 0.15}] [expr {$cgy + $hb + 0.95}]
+        frect m3 [expr {$gr - 0.3}] [expr {$cgy + $hb - 0.3}] [expr {$gr + 0.3}] [expr {$cgy + $hb + 1.05}]
+    }
+    frame 0 0 1 1
 
-    lassign $tab ax0 ax1
-    set cg_base [expr {$cgy - $hb - 0.2}]
-    rect m3 $ax0 [expr {$cg_base + 0.5}] $ax1 [lindex $gn_bus 0]
-    rect via2 [expr {$ax0 + 0.2}] [expr {[lindex $gn_bus 0] + 0.1}] [expr {$ax1 - 0.2}] [expr {[lindex $gn_bus 1] - 0.1}]
-    rect m3 [expr {$xr - $ax1}] [expr {$cg_base + 0.5}] [expr {$xr - $ax0}] [lindex $gp_bus 0]
-    rect via2 [expr {$xr - $ax1 + 0.2}] [expr {[lindex $gp_bus 0] + 0.1}] [expr {$xr - $ax0 - 0.2}] [expr {[lindex $gp_bus 1] - 0.1}]
-
-    # Gate resistors from VG
-    set ry [expr {[lindex $gp_bus 1] + 1.0 + $s(gate_res_l) / 2.0 + 2.05}]
-    foreach {name x bus} [list xrgp $xrg $gp_bus xrgn [expr {$xr - $xrg}] $gn_bus] {
+    # Gate resistors from VG, beside the top bypass plate, fed from the gate risers
+    set xrg [expr {$xm - $hb - 0.93 - 2.5}]
+    set feed [expr {$q_pitch + 9.25}]
+    set ry [expr {$feed - 0.75 + 2.05 + $s(gate_res_l) / 2.0}]
+    foreach {name x gate} [list xrgn $xrg [expr {$p(ring_in) + $riser}] xrgp [expr {$x_right - $xrg}] \
+            [expr {$x_right - $p(ring_in) - $riser}]] {
         lassign [poly_res $name $s(gate_res_w) $s(gate_res_l) $x $ry] upper lower
-        lassign $lower px0 py0 px1 py1
-        rect via1 [expr {$x - 0.13}] [expr {$py0 + 0.1}] [expr {$x + 0.13}] [expr {$py0 + 0.6}]
-        rect m2 [expr {$x - 0.5}] [lindex $bus 0] [expr {$x + 0.5}] [expr {$py0 + 0.7}]
+        rect via1 [expr {$x - 0.13}] [expr {$feed - 0.13}] [expr {$x + 0.13}] [expr {$feed + 0.13}]
+        rect m2 [expr {min($x, $gate) - 0.3}] [expr {$feed - 0.25}] [expr {max($x, $gate) + 0.3}] [expr {$feed + 0.25}]
         set vg_pad($name) $upper
     }
 
     # VG replica
     # XMB1 has a row of its own below XMH and XMR, inside one ring, and the PMOS mirror sits above.
-    set vg_y [expr {max($cgy + $hb + 0.2, [lindex $vg_pad(xrgp) 3]) - 1.5}]
+    # The replica fills the corner above the top left C1 plates, up to the VG resistor.
+    set base [expr {$q_pitch - $p(plate_shift) + $s(c1_side) / 2.0 + 0.2 + 4.0}]
     set mbw [expr {$s(mb1_w) / $s(mb1_nf)}]
     set mhw [expr {$s(mh_w) / $s(mh_nf)}]
     set mrw [expr {$s(mr_w) / $s(mr_nf)}]
@@ -499,19 +609,21 @@ proc draw_colpitts {} {
     set hb1 [expr {$mbw / 2.0}]
     set hn [expr {max($mhw, $mrw) / 2.0}]
     set hp [expr {$pw / 2.0}]
-    set yb [expr {$vg_y + 6.0 + $hb1}]
+    fet_dims probe sky130_fd_pr__nfet_01v8 $mbw $s(mb1_l) $s(mb1_nf) 0 0
+    set xv [expr {$xrg - 1.5 - 2.145 - [diff_half probe]}]
+    set yb [expr {$base + 1.6 + $hb1}]
     set yn [expr {$yb + $hb1 + 4.0 + $hn}]
     set yp [expr {$yn + $hn + 5.5 + $hp}]
-    set xh [expr {$xm - 3.0}]
-    set xmr [expr {$xm + 3.5}]
-    fet xmb1 sky130_fd_pr__nfet_01v8 $mbw $s(mb1_l) $s(mb1_nf) $xm $yb
+    set xh [expr {$xv - 3.0}]
+    set xmr [expr {$xv + 3.5}]
+    fet xmb1 sky130_fd_pr__nfet_01v8 $mbw $s(mb1_l) $s(mb1_nf) $xv $yb
     fet xmh sky130_fd_pr__nfet_01v8 $mhw $s(mh_l) $s(mh_nf) $xh $yn
     fet xmr sky130_fd_pr__nfet_01v8 $mrw $s(mr_l) $s(mr_nf) $xmr $yn
-    fet xmb2 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xm - 2.5}] $yp
-    fet xmb3 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xm + 2.5}] $yp
+    fet xmb2 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xv - 2.5}] $yp
+    fet xmb3 sky130_fd_pr__pfet_01v8 $pw $s(mbp_l) $s(mbp_nf) [expr {$xv + 2.5}] $yp
     set mb1_half [diff_half xmb1]
-    set nx0 [expr {$xm - $mb1_half - 2.0}]
-    set nx1 [expr {$xm + $mb1_half + 2.0}]
+    set nx0 [expr {$xv - $mb1_half - 2.0}]
+    set nx1 [expr {$xv + $mb1_half + 2.0}]
     set nr_lo [expr {$yb - $hb1 - 1.6}]
     set nr_hi [expr {$yn + $hn + 1.6}]
 
@@ -522,7 +634,7 @@ proc draw_colpitts {} {
     foreach x [list $nx0 $nx1] {
         rect via1 [expr {$x - 0.13}] [expr {[lindex $s1 1] + 0.15}] [expr {$x + 0.13}] [expr {[lindex $s1 3] - 0.15}]
     }
-    set nb_bar [gate_bar xmb1 bottom [expr {$xm - $mb1_half + 0.145}] [expr {$xm + $mb1_half - 0.145}] 0.2]
+    set nb_bar [gate_bar xmb1 bottom [expr {$xv - $mb1_half + 0.145}] [expr {$xv + $mb1_half - 0.145}] 0.2]
     pin NB m1 {*}$nb_bar
     tap_line $nx0 $nx1 [expr {($yb + $hb1 + $yn - $hn) / 2.0}]
 
@@ -566,8 +678,8 @@ proc draw_colpitts {} {
     set p3d [band xmb3 1 0.5 [expr {$hp - 0.05}]]
     set p3s [band xmb3 0 [expr {-$hp + 0.05}] -0.5]
     set mp_half [diff_half xmb2]
-    set pbar [gate_bar xmb2 top [expr {$xm - 2.5 - $mp_half - 0.3}] [expr {$xm + 2.5 + $mp_half - 0.145}] 0.2]
-    set pb_x [expr {$xm - 2.5 - $mp_half - 0.3}]
+    set pbar [gate_bar xmb2 top [expr {$xv - 2.5 - $mp_half - 0.3}] [expr {$xv + 2.5 + $mp_half - 0.145}] 0.2]
+    set pb_x [expr {$xv - 2.5 - $mp_half - 0.3}]
     rect via1 [expr {$pb_x + 0.05}] [expr {[lindex $pbar 1] + 0.04}] [expr {$pb_x + 0.31}] [expr {[lindex $pbar 3] - 0.04}]
     rect m2 $pb_x [lindex $p2d 1] [lindex $p2d 2] [lindex $p2d 3]
     rect m2 $pb_x [lindex $p2d 1] [expr {$pb_x + 0.36}] [lindex $pbar 3]
@@ -579,33 +691,38 @@ proc draw_colpitts {} {
     rect m3 [expr {$pbx - 0.6}] [lindex $b1 1] $pbx [lindex $pbar 3]
     stack 2 3 [expr {$pbx - 0.5}] [expr {[lindex $b1 1] + 0.1}] [expr {$pbx - 0.1}] [expr {[lindex $b1 3] - 0.1}] 0.05
 
-    # VG: MB3 drain down past MR's drain and MB1 to the gate resistors and the decoupling cap
+    # VG: MB3 drain down to MR's drain, and over to the decoupling cap and the gate resistors
     set vg_x [expr {$xmr + $mr_half + 1.5}]
     rect m2 [lindex $p3d 0] [lindex $p3d 1] [expr {$vg_x + 0.6}] [lindex $p3d 3]
     stack 2 3 $vg_x [expr {[lindex $p3d 1] + 0.05}] [expr {$vg_x + 0.5}] [expr {[lindex $p3d 3] - 0.05}] 0.05
     rect m2 [lindex $mrd 0] [lindex $mrd 1] [expr {$vg_x + 0.6}] [lindex $mrd 3]
     stack 2 3 $vg_x [expr {[lindex $mrd 1] + 0.1}] [expr {$vg_x + 0.5}] [expr {[lindex $mrd 3] - 0.1}] 0.05
-    rect m3 [expr {$vg_x - 0.05}] [expr {$vg_y - 0.6}] [expr {$vg_x + 0.55}] [lindex $p3d 3]
-    rect m3 [expr {$xrg - 0.5}] [expr {$vg_y - 0.6}] [expr {$xr - $xrg + 0.5}] $vg_y
-    foreach name {xrgp xrgn} {
-        lassign $vg_pad($name) px0 py0 px1 py1
-        stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
-        rect m3 [expr {$px0 - 0.1}] [expr {$vg_y - 0.6}] [expr {$px1 + 0.1}] $py1
-    }
+    rect m3 [expr {$vg_x - 0.05}] [lindex $mrd 1] [expr {$vg_x + 0.55}] [lindex $p3d 3]
+    lassign $vg_pad(xrgn) px0 py0 px1 py1
+    stack 1 4 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+    lassign $vg_pad(xrgp) px0 py0 px1 py1
+    stack 1 3 [expr {$px0 + 0.02}] [expr {$py1 - 0.6}] [expr {$px1 - 0.02}] [expr {$py1 - 0.1}] 0.05
+    rect m3 [expr {$xrg - 0.5}] [expr {$py1 - 0.65}] [expr {$x_right - $xrg + 0.5}] [expr {$py1 - 0.05}]
     set hv [expr {$s(vg_cap_side) / 2.0}]
     set pr_lo [expr {$yp - $hp - 1.4}]
     set pr_hi [expr {$yp + $hp + 1.8}]
-    set cvx [expr {$xm + 8.0 + $hv + 0.93}]
+    set cvx [expr {$xv + 8.0 + $hv + 0.93}]
     set cvy [expr {$nr_hi + 2.5 + $hv + 0.2}]
     mim xcvg $s(vg_cap_side) $cvx $cvy
     lassign [mim_get xcvg top] tx0 ty0 tx1 ty1
     stack 2 4 [expr {$vg_x + 0.05}] [expr {$yp - 0.5}] [expr {$vg_x + 0.45}] [expr {$yp + 0.5}] 0.05
     rect m4 $vg_x [expr {$yp - 0.6}] [expr {$tx0 + 1.0}] [expr {$yp + 0.6}]
 
+    # VG to the gate resistors under the cap, which has a met4 strip on its bottom plate
+    set vg_run [expr {$nr_hi + 1.0}]
+    stack 3 4 [expr {$vg_x + 0.09}] [expr {$vg_run - 0.16}] [expr {$vg_x + 0.41}] [expr {$vg_run + 0.16}]
+    rect m4 [expr {$vg_x - 0.01}] [expr {$vg_run - 0.3}] [expr {$xrg + 0.3}] [expr {$vg_run + 0.3}]
+    rect m4 [expr {$xrg - 0.3}] [expr {$vg_run - 0.3}] [expr {$xrg + 0.3}] [expr {$py1 - 0.05}]
+
     # replica wells and rings
     ring ptap $nx0 $nr_lo $nx1 $nr_hi
-    set px0 [expr {$xm - 2.5 - $mp_half - 1.5}]
-    set px1 [expr {$xm + 2.5 + $mp_half + 1.5}]
+    set px0 [expr {$xv - 2.5 - $mp_half - 1.5}]
+    set px1 [expr {$xv + 2.5 + $mp_half + 1.5}]
     rect nwell [expr {$px0 - 0.5}] [expr {$pr_lo - 0.5}] [expr {$px1 + 0.5}] [expr {$pr_hi + 0.5}]
     ring ntap $px0 $pr_lo $px1 $pr_hi
     foreach band_box [list $p2s $p3s] {
@@ -615,13 +732,12 @@ proc draw_colpitts {} {
     }
     pin VDD m1 [expr {$px0 - 0.145}] [expr {$pr_hi - 0.145}] [expr {$px1 + 0.145}] [expr {$pr_hi + 0.145}]
 
-    # VSS: replica ring and decoupling cap bottom to the pair's ring
-    set vss_x [expr {$xm - 0.3}]
-    rect m1 $vss_x $ring_hi [expr {$vss_x + 0.6}] $nr_lo
+    # VSS: replica ring down to the top left quadrant's ring, decoupling cap bottom to the replica ring
+    set ring_top [expr {$q_pitch + $p(ring_y)}]
+    rect m1 [expr {$xrg - 7.0}] [expr {$ring_top - 0.1}] [expr {$xrg - 6.4}] $nr_lo
     lassign [mim_get xcvg bottom] bx0 by0 bx1 by1
     stack 1 3 [expr {$bx1 - 1.2}] [expr {$nr_hi - 0.15}] [expr {$bx1 - 0.6}] [expr {$nr_hi + 0.15}] 0.05
     rect m3 [expr {$bx1 - 1.3}] [expr {$nr_hi - 0.2}] [expr {$bx1 - 0.5}] [expr {$by0 + 0.5}]
-    pin VSS m1 -5.145 [expr {$ymid - 1.0}] -4.855 [expr {$ymid + 1.0}]
 }
 
 
@@ -861,7 +977,7 @@ proc draw_tail_dac {} {
     set vc_hi [expr {$ycas - $hc + 0.95}]
     foreach {name x side mirror} [list xcp $xcp P 0 xcn [expr {$xr - $xcp}] N 1] {
         set sign [expr {$mirror ? -1 : 1}]
-        fet $name sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) $s(cascode_nf) $x $ycas
+        fet $name sky130_fd_pr__nfet_01v8 $cw $s(cascode_l) $s(cascode_nf) $x $ycas {viasrc -40 viadrn 40}
         lassign [band $name 1 0.55 [expr {$hc - 0.05}]] dx0 dy0 dx1 dy1
         lassign [band $name 0 [expr {-$hc + 0.05}] -0.55] sx0 sy0 sx1 sy1
         stack 2 3 [expr {$dx0 + 0.15}] [expr {$dy0 + 0.1}] [expr {$dx1 - 0.15}] [expr {$dy1 - 0.1}] 0.05
@@ -1197,8 +1313,8 @@ proc draw_cap_bank {} {
         set half_height [expr {max($h + 0.2, 3.5)}]
         set y [expr {$y + $half_height}]
 
-        # switch with A stripes high and C stripes low
-        fet xs$k sky130_fd_pr__nfet_01v8 $sf $s(switch_l) $nf 0 $y
+        # switch with A stripes high and C stripes low, each with met1 on its own half only
+        fet xs$k sky130_fd_pr__nfet_01v8 $sf $s(switch_l) $nf 0 $y {viasrc -40 viadrn 40}
         set half [diff_half xs$k]
         set ab [band xs$k 1 0.55 [expr {$hw - 0.05}]]
         set cb [band xs$k 0 [expr {-$hw + 0.05}] -0.55]
