@@ -7,19 +7,20 @@ XM1P TANKP GP SP VSS sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.4
 XM1N TANKN GN SN VSS sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=160 ad=116 as=117.4 pd=846.4 ps=857
 
 * DIVIDER
-* C1 is four 0.98 pF plates per side, top plate on the drain so that the bottom-plate stray lands on the source.
-XC1P1 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1P2 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1P3 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1P4 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1N1 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1N2 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1N3 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XC1N4 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* C1 is four 0.89 pF plates per side, top plate on the drain so that the bottom-plate stray lands on the source.
+* With the layout's 260 fF from tank to source in parallel, C1 is 3.8 pF a side.
+XC1P1 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1P2 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1P3 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1P4 TANKP SP sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1N1 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1N2 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1N3 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC1N4 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * C2 floats between the sources, so the common mode has no Colpitts loop. Two plates in opposite
 * senses keep the bottom-plate stray equal on both sides. The pair's Cgs and the tail drains make up the rest of C2.
-XC2A SP SN sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45
-XC2B SN SP sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45
+XC2A SP SN sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2B SN SP sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * GATE BYPASS
 * Floating between the gates for the same reason. 2 x 2.2 pF is six times the pair's Cgs per side.

@@ -3,8 +3,8 @@
 # COLPITTS SIZES
 array set colpitts {
     pair_w 800   pair_l 0.25   finger 5   unit_nf 8   rows 4
-    c1_plates 4  c1_side 22
-    c2_side 9.45
+    c1_plates 4  c1_side 21
+    c2_side 7.5
     bypass_side 33
     gate_res_w 0.69   gate_res_l 40
     mb1_w 64   mb1_nf 8   mb1_l 8
