@@ -217,7 +217,10 @@ def amplitude_at_margin(small_signal, steady, target):
         if margin < target:
             continue
         if k == 0:
-            raise fixture.SimulationError(f"the lowest code already has a margin of {margin:.3f}")
+            # The amplitude at the target then lies at or below the lowest code's, which bounds it.
+            print(f"the lowest code already has a margin of {margin:.3f}; its amplitude bounds the figure",
+                  file=sys.stderr)
+            return steady[0]
         fraction = (target - small_signal[k - 1]) / (margin - small_signal[k - 1])
         return steady[k - 1] + fraction * (steady[k] - steady[k - 1])
     raise fixture.SimulationError(f"no code reaches a margin of {target}")

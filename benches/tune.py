@@ -9,6 +9,7 @@ from yerva import fixture, loop, measure, whole_circuit
 PRESCAN_CODE = 8          # mid-scale tail, near the calibrated code at every corner
 PRESCAN_STOP = 60e-9
 PRESCAN_WINDOW = 10e-9
+PRESCAN_LEAST = 0.1        # differential peak, V, that shows the tank oscillates in the window
 CENTRE = 2.4415e9
 BAND = (2.400e9, 2.483e9)
 
@@ -17,6 +18,9 @@ def prescan(env, sigma):
     """Carrier of every bank code at a fixed tail code, static logic."""
     vdd = env["vdd"]
     body = fixture.bench(vdd, logic="static", tail_on=False, code=0, noise_sigma=sigma)
+    # A kick starts every bank code within the run. From the noise alone a code with little margin
+    # was still below a microvolt at 60 ns, and its crossings gave a false carrier.
+    body += "\n* KICK\nIKD tankp tankn PULSE(0 1m 0.2n 0.1n 0.1n 2n 1)\n"
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "option klu"]
     for bank in range(8):
         control += [
@@ -33,8 +37,11 @@ def prescan(env, sigma):
     for bank in range(8):
         time, vectors = measure.read_wrdata(env["dir"] / f"prescan{bank}.txt", ["vdiff"])
         measure.require_span(time, PRESCAN_STOP, 1e-12)
-        carriers.append(measure.frequency(time, vectors["vdiff"], PRESCAN_STOP - PRESCAN_WINDOW,
-                                          PRESCAN_STOP))
+        window = (PRESCAN_STOP - PRESCAN_WINDOW, PRESCAN_STOP)
+        peak = measure.amplitude(time, vectors["vdiff"], *window)
+        if peak < PRESCAN_LEAST:
+            raise fixture.SimulationError(f"bank {bank} swings only {peak * 1e3:.3g} mV in the prescan")
+        carriers.append(measure.frequency(time, vectors["vdiff"], *window))
     return carriers
 
 

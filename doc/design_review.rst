@@ -129,8 +129,9 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
        to L = 0.25 um, and the trip threshold rose so that the calibrated amplitude lies where the
        core holds 1.5 at 125 C (``doc/failures.rst``, attempt 2). This changed the plan, so it had
        its own review (B1 to B7 below).
-     - ``vco`` at the four corners with five samples each: ss_hot codes 9 to 10, 400.0 to
-       421.9 mV, margin 1.543 to 1.584. The describing table is in ``doc/verification.rst``.
+     - ``vco`` at the four corners with five samples each, extracted core: ss_hot codes 10 to 11,
+       396.2 to 417.0 mV, margin 1.517 to 1.554. The describing table is in
+       ``doc/verification.rst``.
    * - A2
      - ``describing`` drove 2.44 GHz at every corner, while the slow corners run near 2.31 GHz.
      - high
@@ -158,13 +159,15 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
      - high
      - A prescan picks the bank code nearest 2441.5 MHz, then the whole circuit calibrates there
        from an EN edge, and at the neighbour when out of band.
-     - ``tuning_coverage`` at every corner.
+     - ``tuning_coverage`` at every corner: best offsets 14.0, 11.6, 4.6 and 3.3 MHz at tt, ss_hot,
+       ss_cold and ff_cold, extracted core.
    * - A6
      - The bias chain gave the tail several % of sigma.
      - medium
      - The IBIAS diode is 32 / 8 um and the tail's reference input 320 / 8 um, so only the core
        mirrors a long, large diode. The detector and buffer mirror a copy of it at L = 1 um.
-     - Own row ``tail_sigma``: 0.77% over 30 samples at tt.
+     - Own row ``tail_sigma``: 0.77% over 30 samples at tt on the schematic, 0.59% on the
+       extracted tail.
    * - A7
      - The sources sat on 20 uA through a resistor and the sinks left saturation at ss_hot.
      - medium
@@ -176,7 +179,8 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
      - Bank on-state Q was about 37 at tt and 19 at ss_hot.
      - medium
      - Switches twice as wide and bias resistors of about 120 kohm.
-     - Own row ``bank_q`` from the new ``bank`` bench: at least 40 at ss_hot.
+     - Own row ``bank_q`` from the new ``bank`` bench: 38.7 at ss_hot on the extracted bank (40.0
+       on the schematic).
    * - A9
      - Pending reasons that were not true.
      - medium
@@ -198,10 +202,13 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
    * - A12
      - One sample of seed 11 at tt stopped with "Timestep too small" as CODE stepped from 7 to 8.
      - high
-     - Not reproduced on the re-sized circuit, whose calibrated code at tt is 4 to 5 and whose
-       sinks sit behind the cascodes. No tolerance was changed.
-     - ``signoff sim signoff/yerva.toml vco --corner tt --seed 11 --samples 5``: five of five
-       samples simulated (399.3 to 427.5 mV). The step through 7 to 8 is not exercised at tt now.
+     - Not reproduced on the re-sized schematic, whose calibrated code at tt is 4 to 5 and whose
+       sinks sit behind the cascodes. On the extracted core the same stall came back at ss_hot at
+       a clock edge, and each time point is now solved to a reltol of 5e-4 instead of 1e-3
+       (``doc/failures.rst``). No tolerance was loosened.
+     - ``signoff sim signoff/yerva.toml vco --corner tt --seed 11 --samples 5`` on the schematic:
+       five of five samples simulated (399.3 to 427.5 mV). Every whole-circuit run of the sign-off
+       run simulated on the extracted core.
 
 Review of the changed core
 --------------------------

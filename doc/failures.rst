@@ -130,3 +130,38 @@ Tail current sigma of 1.06%
 With the IBIAS diode at 16 / 4 um and the tail's reference input at 160 / 4 um, 30 mismatch
 samples at tt gave a tail current sigma of 1.06% at code 8 (`signoff sim signoff/yerva.toml tail
 --corner tt --samples 30`). Both are now L = 8 um (32 / 8 and 320 / 8), which gives 0.77%.
+
+Extracted core 4.3% low in frequency
+------------------------------------
+
+The first drawn core pulled the tt carrier at bank 4 from 2.440 GHz (schematic) to 2.280 GHz, out
+of band. Replacing one cell at a time with its extracted netlist in a free-running whole-IP run at
+tt (code 5, static logic) put the pair's cell at -6.6%, the bank at -1.2% and the tail at -0.3%.
+In the pair the caps between the tank and the gate and opposite-side nets, and between the two
+tank straps, cost about 3%, and the caps on the source and gate nets about 2.5%. The pair was
+redrawn in four quadrants with local C1 plates, separated tank straps and met1 on one half of each
+stripe, which brought the carrier back to 2.334 GHz. C1's plates went from 22 to 21 um and C2's
+from 9.45 to 7.5 um, which puts it at 2.4275 GHz. At ss_hot the smaller C2 costs about 0.02 of
+margin at a given amplitude (1.514 at 394 mV against 1.54 at 400 mV on the schematic).
+
+About 1.2% of the shift is Magic counting met4 over met3 inside each MIM plate (84 aF/um2, about
+41 fF on each C1 plate), although the top plate shields it. The design is centred on the
+extraction as signoff reads it, at 2.4275 GHz instead of 2.4415 GHz, so that silicon without that
+capacitance would land near 2.456 GHz, both inside the band by more than 25 MHz
+(``signoff/pending``, the tool row).
+
+Time step stalls on the extracted core
+--------------------------------------
+
+With the extracted core, every whole-circuit run at ss_hot (five samples, the tune run at bank 1
+and the BANK step run) and one sample at ss_cold stopped with "Timestep too small" at 550 ns, the
+start of a falling clock edge (`signoff run signoff/yerva.toml`). The stall stayed with the comparator's
+clock held off, with the noise steps moved off the clock edges, with an on-chip snubber across the
+supply and with the finest step at 8 ps, and it moved to 700 ns without KLU. Taking out either
+half of the tail's extracted capacitors, or the tail's extraction as a whole, made it pass, so we
+found no single node to mend. Gear integration also passed, but it moved the tt carrier by 11 MHz
+and raised the largest spur from -77 to -63 dBc, so we did not take it. Each time point of the
+whole-circuit run is now solved to a reltol of 5e-4 instead of the default 1e-3, which carried
+every run of the sign-off run, the mismatch run and the crossings through. One ss_hot transient
+took 4.1 min of wall time at the tighter tolerance; its CPU cost at the default was not measured,
+because the run stalled.

@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 TRANSISTORS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")
+PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")   # and res_high_po_0p69 etc.
 STAND_INS = ("yerva_cal_logic",)      # the bench's static logic, which holds no device
 GROUND = ("0", "gnd")
 PAIRS = (("g", "s"), ("d", "s"), ("g", "d"))
@@ -66,7 +66,7 @@ def _expand(library, cell, prefix, nets, devices):
                             **dict(zip("dgsb", (net(node) for node in nodes)))})
         elif model in library:
             _expand(library, model, f"{prefix}.{name}", [net(node) for node in nodes], devices)
-        elif model not in PASSIVES + STAND_INS:
+        elif not (model.startswith(PASSIVES) or model in STAND_INS):
             raise ValueError(f"{prefix}.{name}: unknown subcircuit {model}")
 
 

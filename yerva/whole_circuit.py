@@ -44,6 +44,9 @@ def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
 option numdgt=9
 save {' '.join(saved)}
 option klu
+* Each time point is solved to half the default reltol. At the default, ngspice stalled ("Timestep
+* too small") at clock-edge breakpoints at ss_hot on the extracted core.
+option reltol=5e-4
 tran 10p {stop:.9g} 0 10p
 let check_vector = {CHECK}
 let check = check_vector[0]

@@ -18,8 +18,8 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
      |   gates on VG through 20 kohm,          peak detector         source followers --> OUTP/OUTN
      |   floating gate bypass                  (gates AC-coupled,    (mixer LO load)
   cap bank <- BANKQ[2:0]                        biased from REFN)
-     |         tail DAC x2 <- CODE[3:0]          |  DET, REP, REFPO, REFNO
-     |         1.5 mA base + 4-bit binary    preamp + StrongARM latch + SR latch
+     |         cascoded tail DAC x2 <- CODE  |  DET, REP, REFPO, REFNO
+     |         1.6 mA base + 4-bit binary    preamp + StrongARM latch + SR latch
      |              ^                            | CLKC = CLK gated       | DECIDE
      |              |                            v                        v
      |         yerva_cal (SystemVerilog, 40 MHz) <- CLK, RST_N, EN, BANK[2:0]
@@ -28,43 +28,55 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads; the core is not drawn
-yet. Each range is over the five fixed-seed mismatch samples that sign-off runs at that corner,
-made by `signoff sim signoff/yerva.toml vco --corner CORNER --samples 5`. `signoff/pending`
-lists every row and part that is not met or not built, with its reason.
-
-| Row | Limit | tt | ss_cold | ff_cold |
-|---|---|---|---|---|
-| amplitude | 340 to 460 mV | 398.9 to 402.8 mV | 369.2 to 393.3 mV | 400.4 to 429.7 mV |
-| startup_time | at most 1.5 us | 0.51 to 0.66 us | 0.74 to 0.89 us | 0.14 to 0.29 us |
-| purity | at most -40 dBc | -76.8 dBc | -78.1 dBc | -74.2 dBc |
-| main_band_typical | 2.400 to 2.483 GHz | 2.4135 to 2.4350 GHz | | |
-| main_single_mode | 2.25 to 2.65 GHz | as above | 2.298 to 2.321 GHz | 2.578 to 2.602 GHz |
-| supply_current | at most 12 mA | 6.83 to 7.05 mA | | |
-| startup_margin | at least 1.5 | 1.648 to 1.666 | 1.748 to 1.803 | 2.019 to 2.092 |
-| calibrated code | | 8 to 10 | 11 to 13 | 4 to 6 |
-
-At ss_hot (1.62 V, 125 °C) the calibration runs to code 15 and asserts FAIL, and the margin at
-that code is 1.344 (nominal sample, `--samples 0`), so `startup_margin` is open there. The pair
-sits in moderate inversion at that corner, where it compresses too little (see
-`doc/design_review.rst`, R3).
+The core (pair, tail DAC and bank) is drawn, and every figure below is simulated on its extracted
+netlist (capacitance only, Magic's, with parallel fingers merged); the other blocks are schematics
+with junction areas and estimated wire loads. Each range is over the five fixed-seed mismatch
+samples that sign-off runs at that corner, from `signoff run signoff/yerva.toml` (the sign-off run
+recorded in the closing notes, or `signoff sim signoff/yerva.toml vco --corner CORNER --samples 5`
+for one corner). `signoff/pending` lists every row and part that is not met or not built, with its
+reason, and `doc/verification.rst` keeps the runs that CI does not make.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| fullscale_single_pair (`nyquist`) | exactly 1 | 1 | 1 | 1 | 1 |
-| common-mode pairs at any code (`nyquist`) | 0 | 0 | 0 | 0 | 0 |
-| tuning_coverage (`tune`), best offset | at most 41.5 MHz | 3.1 MHz | 15.0 MHz | 22.3 MHz | 26.3 MHz |
+| amplitude | 340 to 460 mV | 404.5 to 429.3 mV | 396.2 to 417.0 mV | 382.1 to 401.7 mV | 411.5 to 439.2 mV |
+| startup_time | at most 1.5 us | 0.289 us | 0.663 us | 0.439 to 0.513 us | 0.075 us |
+| purity | at most -40 dBc | -77.3 dBc | -78.0 dBc | -78.3 dBc | -76.1 dBc |
+| main_band_typical | 2.400 to 2.483 GHz | 2.4276 to 2.4302 GHz | | | |
+| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3233 to 2.3258 GHz | 2.3368 to 2.3393 GHz | 2.5360 to 2.5405 GHz |
+| supply_current | at most 12 mA | 6.59 to 6.72 mA | | | |
+| startup_margin | at least 1.5 | 1.746 to 1.800 | 1.517 to 1.554 | 1.811 to 1.856 | 1.942 to 2.013 |
+| fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
+| tuning_coverage, best offset | at most 41.5 MHz | 14.0 MHz | 11.6 MHz | 4.6 MHz | 3.3 MHz |
+| calibrated code | | 5 to 6 | 10 to 11 | 7 to 8 | 1 to 2 |
 
-The Nyquist and tuning figures are from `signoff sim signoff/yerva.toml nyquist|tune --corner
-CORNER` on the schematic. The specification asks for them on the extracted core, which is not
-drawn yet.
+The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
+search adds one code. At 125 C the core holds a margin of 1.5 only above about 390 mV at bank 4,
+which sets that aim (`doc/design_review.rst`, A1 and B1). `tuning_coverage` is after calibration:
+a prescan picks the bank code nearest 2441.5 MHz (bank 4 at tt, 1 at ss_hot, 2 at ss_cold, 7 at
+ff_cold) and the whole circuit then calibrates there from an EN edge.
+
+Own rows that the design keeps (all in `signoff/yerva.toml`) include the common mode (no
+right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.057 of
+its start at ff_cold), the bank's Q (at least 38.7 at ss_hot), the tail current sigma (0.59% over
+30 samples at tt), the cascodes' and sinks' headroom, the device stress at the largest calibrated
+swing (0.9994 of the supply at ff_cold), bank code 0 at ff_cold (424.7 mV, margin 2.12) and a BANK
+step after DONE at ss_hot (the bank holds, and the second calibration at bank 7 gives 411.8 mV).
+Three own rows are open, as `signoff/pending` says: the core alone reaches a margin of 1.5 only
+above 340 mV at ss_hot, and at bank 7 at ss_hot the calibrated margin is 1.472.
+
+The drawn core is signed off by `signoff run signoff/core.toml`: zero DRC errors, LVS matches on
+all three cells, and its row on the core alone (margin 1.543 to 2.022 at 400 mV) is met but held
+open because its bench needs the undrawn blocks. `doc/layout.png` shows the three cells.
+
+![core layout](doc/layout.png)
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. `make test` runs it on both configurations, `signoff/yerva.toml` and then `signoff/core.toml`. |
 | ngspice 45 | simulation, with the synthesised calibration logic as XSPICE gates |
+| Magic, Netgen, KLayout | the core's layout (Magic Tcl with the kit's generators), its extraction, and signoff's DRC and LVS |
 | Icarus Verilog 13 | the RTL testbench |
 | Yosys with read_slang | synthesis of the calibration logic for the whole-circuit run |
 | Python 3.11, numpy, pytest | benches, measurements and tests |
@@ -75,11 +87,16 @@ packages.
 ## Use
 
 ```
-make vco     # whole circuit from an enable edge at tt, prints its figures
-make test    # what CI runs: RTL build, pytest, the RTL testbench and signoff run
+make extracted   # draws the core, extracts it and merges its fingers into build/merged/
+make vco         # whole circuit from an enable edge at tt, prints its figures
+make test        # what CI runs: RTL build, pytest, the RTL testbench and signoff run
+make mismatch    # recorded runs outside CI (doc/verification.rst)
+make crossings   # the same, at the crossings of the specification's ranges
 ```
 
-`make nyquist`, `make tune`, `make trip`, `make describing` and `make buffer` run one bench at tt.
+`make nyquist`, `make tune`, `make trip`, `make describing`, `make buffer`, `make bank` and
+`make tail` run one bench at tt; `make stress` and `make cm_kick` at ff_cold; `make bank_step` at
+ss_hot. `make layout-png` redraws `doc/layout.png`.
 
 ## Ports of yerva_vco
 
@@ -89,7 +106,7 @@ make test    # what CI runs: RTL build, pytest, the RTL testbench and signoff ru
 | TANKP, TANKN | analog | coil terminals; the coil's centre tap goes to VDD |
 | OUTP, OUTN | analog out | buffered LO to the mixer, 1 mA a side |
 | IBIAS | analog in | 10 uA reference current into a diode to VSS |
-| REFP, REFN | analog in | REFN = VDD - 0.150 V, REFP = REFN + 0.113 V, through up to 1 kohm |
+| REFP, REFN | analog in | REFN = VDD - 0.150 V, REFP = REFN + 0.105 V, through up to 1 kohm |
 | CLK | digital in | 40 MHz, 1.8 V CMOS |
 | RST_N, EN | digital in | asynchronous reset; a rising EN, or EN high when reset is released, starts a calibration |
 | BANK[2:0] | digital in | capacitor bank code, sampled at each start |
@@ -99,35 +116,31 @@ make test    # what CI runs: RTL build, pytest, the RTL testbench and signoff ru
 
 | Cell | Function |
 |---|---|
-| `yerva_colpitts` | pair (800 um, L = 0.15 um), C1 3.9 pF a side, floating C2 and gate bypass, VG replica |
-| `yerva_tail_dac` | 1.5 mA base and bits of 0.1, 0.2, 0.4 and 0.8 mA a side, mirrored from IBIAS |
-| `yerva_cap_bank` | 3-bit MIM bank with NMOS switches, 76 fF a unit a side |
+| `yerva_colpitts` | pair (800 um, L = 0.25 um), C1 four 0.89 pF plates a side, floating C2 and gate bypass, VG replica on a diode |
+| `yerva_tail_dac` | 1.6 mA base and bits of 0.106, 0.212, 0.424 and 0.848 mA a side behind a cascode, mirrored from IBIAS |
+| `yerva_cap_bank` | 3-bit MIM bank with NMOS switches, 79 fF a unit a side, off state held at VBK |
 | `yerva_peak_detector` | full-wave follower detector, replica and reference followers, RC filters |
 | `yerva_comparator` | preamplifier with two input pairs, StrongARM latch, SR latch |
 | `yerva_buffer` | source followers to OUTP and OUTN |
 | `yerva_drivers` | inverters between the logic and the analog, and the comparator clock gate |
 | `yerva_cal_logic` | bridges and the gates of `rtl/yerva_cal.sv`, written at build time by `rtl/gates.py` into `build/rtl/` |
-| `yerva_vco` | top level, bias reference, wire estimates and supply decap |
+| `yerva_vco` | top level: the 32 / 8 um IBIAS diode and its copy NB, wire estimates and supply decap |
+
+## Layout
+
+`layout/core.tcl` draws the three core cells with the kit's Magic generators (`make layout`).
+`make extracted` extracts them with `signoff extract` and merges each device's parallel fingers
+(`layout/merge_fingers.py`), because Magic extracts every finger as a transistor of its own and
+the whole-circuit run was then many times slower. `signoff/yerva.toml` and `signoff/core.toml`
+simulate the merged netlists. The GDS and the netlists are built, never committed.
 
 ## CI budget
 
-`signoff run signoff/yerva.toml` runs these simulations. CPU times are one run at tt on this
-machine; other corners take up to about 1.5 times as long.
-
-| Bench | Runs | CPU a run | CPU in all |
-|---|---|---|---|
-| vco (whole circuit, then .ac) | 4 corners x 5 samples = 20 | 3.5 min | 70 min |
-| tune | 4 | 0.6 min | 2.5 min |
-| nyquist | 4 | 0.3 min | 1.2 min |
-| describing | 4 | 0.9 min | 3.5 min |
-| trip | 4 corners and 5 samples at tt | 0.6 min | 5 min |
-| buffer | 4 | 0.1 min | 0.4 min |
-
-That is 20 whole-circuit runs and about 90 CPU minutes. A whole `.ci/run` from a clean clone
-took 572 s of wall time on 8 cores, of which `signoff run` took 567 s; on 2 cores it should take
-about four times as long. No planted fault is run yet.
+CI_BUDGET_PLACEHOLDER
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, the fixes and the runs that cover them.
-- `doc/failures.rst`: design failures, their causes and fixes.
+- `doc/failures.rst`: design failures, their causes and fixes, and the attempts at open rows.
+- `doc/verification.rst`: the mismatch and crossing runs outside CI, and the tables that the
+  review asks for.
