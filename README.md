@@ -136,7 +136,23 @@ simulate the merged netlists. The GDS and the netlists are built, never committe
 
 ## CI budget
 
-CI_BUDGET_PLACEHOLDER
+`make test` runs `signoff run` on `signoff/yerva.toml` and then on `signoff/core.toml`. CPU
+times are one run at tt on this machine with the extracted core; other corners take up to about
+1.5 times as long.
+
+| Bench | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| vco (whole circuit, then .ac) | 4 corners x 5 samples = 20 | 4.5 min | 90 min |
+| tune (prescan, then 1 or 2 calibrations) | 4 | 6 to 9 min | 30 min |
+| vco_bank0, bank_step | 1 each | 4.5 and 6 min | 10.5 min |
+| trip | 4 corners x 5 samples = 20 | 0.6 min | 12 min |
+| describing (both configurations) | 4 + 3 | 1.5 min | 10.5 min |
+| nyquist | 4 | 0.8 min | 3.2 min |
+| stress, cm_kick, buffer, bank, tail | 1, 1, 4, 4, 30 | under 0.7 min | 2 min |
+| faults (buffer width, cascode source) | buffer_load at 4 corners, lvs | seconds | under 1 min |
+| drc, lvs and pex of the core | 3 cells | | 1 min |
+
+That is 22 whole-circuit runs, 4 tuning runs and about 160 CPU minutes. CI_MEASURED
 
 ## Documents
 
