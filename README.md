@@ -152,7 +152,10 @@ times are one run at tt on this machine with the extracted core; other corners t
 | faults (buffer width, cascode source) | buffer_load at 4 corners, lvs | seconds | under 1 min |
 | drc, lvs and pex of the core | 3 cells | | 1 min |
 
-That is 22 whole-circuit runs, 4 tuning runs and about 160 CPU minutes. CI_MEASURED
+That is 22 whole-circuit runs, 4 tuning runs and about 160 CPU minutes. A whole `.ci/run` from a clean
+clone with an empty HOME took 27 min 26 s of wall time and 155 CPU minutes on 8 cores, of which
+the spec check of `signoff/yerva.toml` took 1485 s and `signoff/core.toml` about 3 min; the
+faults check reuses the spec's results. On 2 cores it should take about four times as long.
 
 ## Documents
 
