@@ -21,8 +21,8 @@ def main():
     supply = ["v(vdd)", "v(vss)"]
     names = [f"v({node})" for node in stress.nodes(devices) if f"v({node})" not in supply]
 
-    body = fixture.bench(vdd, logic="static", tail_on=True, code=CODE, latched_bank=BANK, bank=BANK)
-    body += "\n* KICK\nIKD tankp tankn PULSE(0 1m 0.2n 0.1n 0.1n 2n 1)\n"
+    body = fixture.bench(vdd, logic="static", tail_on=True, code=CODE, latched_bank=BANK, bank=BANK,
+                         kick=True)
     control = "\n".join([
         "option klu",
         "save " + " ".join(names + supply),

@@ -17,10 +17,9 @@ BAND = (2.400e9, 2.483e9)
 def prescan(env, sigma):
     """Carrier of every bank code at a fixed tail code, static logic."""
     vdd = env["vdd"]
-    body = fixture.bench(vdd, logic="static", tail_on=False, code=0, noise_sigma=sigma)
-    # A kick starts every bank code within the run. From the noise alone a code with little margin
-    # was still below a microvolt at 60 ns, and its crossings gave a false carrier.
-    body += "\n* KICK\nIKD tankp tankn PULSE(0 1m 0.2n 0.1n 0.1n 2n 1)\n"
+    # The kick starts every bank code within the run. From the noise alone a code with little
+    # margin was still below a microvolt at 60 ns, and its crossings gave a false carrier.
+    body = fixture.bench(vdd, logic="static", tail_on=False, code=0, noise_sigma=sigma, kick=True)
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "option klu"]
     for bank in range(8):
         control += [

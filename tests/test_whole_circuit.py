@@ -271,3 +271,11 @@ def test_sequences_need_the_gates():
         fixture.bench(1.8, logic="static", bank_steps=[(1e-6, 7)])
     with pytest.raises(fixture.SimulationError, match="gate-level"):
         fixture.bench(1.8, logic="static", enable=[(1e-7, 1)])
+
+
+def test_kick_is_added_only_when_asked():
+    from yerva import fixture
+    plain = fixture.bench(1.8, logic="static")
+    kicked = fixture.bench(1.8, logic="static", kick=True)
+    assert "IKD tankp tankn" not in plain
+    assert kicked.count("IKD tankp tankn PULSE(0 1m") == 1

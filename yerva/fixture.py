@@ -109,11 +109,12 @@ def edges(start, changes, edge=0.5e-9):
 
 
 def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0,
-          vco=None, imbalance=IMBALANCE, common_kick=0.0, enable=None, bank_steps=()):
+          vco=None, imbalance=IMBALANCE, common_kick=0.0, kick=False, enable=None, bank_steps=()):
     """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'.
 
     vco replaces cells/yerva_vco.spice (the sense copy). common_kick is a common-mode step of the
-    tank in volts, given as charge at the start of the transient. enable lists the EN edges as
+    tank in volts, given as charge at the start of the transient. kick adds a differential current
+    pulse at the start, which starts a static-logic run within nanoseconds. enable lists the EN edges as
     (time, level) in place of the single rise at ENABLE_TIME, and bank_steps lists (time, code)
     changes of the BANK pins from bank.
     """
@@ -207,6 +208,10 @@ IIMB tankp tankn DC {imbalance / COIL_DC_OHMS:.6g}
         parts.append(f"""* Equal charge onto both tank nodes at the start.
 IKP vss tankp DC 0 {pulse}
 IKN vss tankn DC 0 {pulse}
+""")
+    if kick:
+        parts.append("""* A 1 mA, 2 ns differential pulse, so the tank starts without waiting on the noise.
+IKD tankp tankn PULSE(0 1m 0.2n 0.1n 0.1n 2n 1)
 """)
     if noise_sigma > 0:
         parts.append(f"""* Seeded tank noise at the level of the coil's own noise, one source a side, so both the
