@@ -122,7 +122,7 @@ def merge(text, names=None):
                 group["name"] = name
                 groups[key] = group
                 out.append(group)
-            flipped = device["drain"] != group["drain"]
+            flipped = device["drain"].lower() != group["drain"].lower()
             group["nf"] += 1
             group["w"] += device["w"]
             group["ad"] += device["as" if flipped else "ad"]
