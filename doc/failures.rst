@@ -165,3 +165,20 @@ whole-circuit run is now solved to a reltol of 5e-4 instead of the default 1e-3,
 every run of the sign-off run, the mismatch run and the crossings through. One ss_hot transient
 took 4.1 min of wall time at the tighter tolerance; its CPU cost at the default was not measured,
 because the run stalled.
+
+Margin at bank 7 at ss_hot (own rows bank_step_margin and bank 7)
+-----------------------------------------------------------------
+
+At ss_hot the calibration at bank 7 lands at code 13 with 411.8 mV and a margin of 1.472, against
+1.5 (`signoff sim signoff/yerva.toml bank_step --corner ss_hot`, extracted core; 1.504 on the
+schematic before the re-centre). Bank 7 runs at 2.234 GHz there, where the coil's loss is about
+10% higher than at bank 4, and the core needs about 430 mV for 1.5. This is attempt 1, the same
+re-size as for the ss_hot rows. The locked rows at bank 4 hold (1.517 to 1.554), and `tune` picks
+bank 1 at that corner, so the row is listed as unmet.
+
+False carrier in the tuning prescan
+-----------------------------------
+
+At ss_hot the prescan read 1.04 GHz at bank 3: the tank had grown only from the noise and was
+still below a microvolt at 60 ns, so the crossings were noise. Every prescan run now starts with a
+differential kick, and a bank whose swing stays under 100 mV in the window fails the bench.
