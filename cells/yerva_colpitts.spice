@@ -19,8 +19,8 @@ XC1N3 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XC1N4 TANKN SN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * C2 floats between the sources, so the common mode has no Colpitts loop. Two plates in opposite
 * senses keep the bottom-plate stray equal on both sides. The pair's Cgs and the tail drains make up the rest of C2.
-XC2A SP SN sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XC2B SN SP sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+XC2A SP SN sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XC2B SN SP sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * GATE BYPASS
 * Floating between the gates for the same reason. 2 x 2.2 pF is six times the pair's Cgs per side.

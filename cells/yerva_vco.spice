@@ -15,9 +15,7 @@ XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CORE
-XPAIR TANKP TANKN SP SN IBIAS VDD VSS yerva_colpitts
-XTAIL SP SN IBIAS TAILON D0 D1 D2 D3 VDD VSS yerva_tail_dac
-XBANK TANKP TANKN B0 B1 B2 VDD VSS yerva_cap_bank
+XCORE TANKP TANKN IBIAS TAILON D0 D1 D2 D3 B0 B1 B2 VDD VSS yerva_core
 
 * AMPLITUDE LOOP
 XDET TANKP TANKN REFP REFN DET REP REFPO REFNO NB VDD VSS yerva_peak_detector
@@ -33,11 +31,11 @@ XCAL CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L
 + CODE3 CODE2 CODE1 CODE0 DONE FAIL VDD VSS yerva_cal_logic
 
 * WIRE ESTIMATES
-* Tank routing reaches the coil pads, bank, detector and buffer. Replaced by extraction once drawn.
-CWTP TANKP VSS 25f
-CWTN TANKN VSS 25f
-CWSP SP VSS 10f
-CWSN SN VSS 10f
+* The core's own tank straps are extracted. What is left a side is about 100 um of 4 um met5 to the
+* coil pad (10 fF) and 60 um of 1 um met4 to each of the detector and the buffer (5 fF each), from
+* the kit's met5 and met4 capacitance to substrate.
+CWTP TANKP VSS 20f
+CWTN TANKN VSS 20f
 
 * SUPPLY DECOUPLING
 * 40 pF of MIM and 13 pF of gate oxide damp the package inductance well below the carrier.

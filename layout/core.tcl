@@ -2,9 +2,9 @@
 
 # COLPITTS SIZES
 array set colpitts {
-    pair_w 800   pair_l 0.25   finger 5   unit_nf 8   rows 4
+    pair_w 800   pair_l 0.25   finger 5   unit_nf 8   rows 4   q_pitch 25.0
     c1_plates 4  c1_side 21
-    c2_side 7.5
+    c2_side 7.2
     bypass_side 33
     gate_res_w 0.69   gate_res_l 40
     mb1_w 64   mb1_nf 8   mb1_l 8
@@ -450,7 +450,7 @@ proc draw_colpitts {} {
     # one centroid, every quadrant holds one device only and the tank straps of the two sides
     # never run side by side. Each half (the bottom and the top pair of quadrants) has its own C1,
     # C2 and gate bypass, so the links between the halves carry little current.
-    set q_pitch 25.0
+    set q_pitch $s(q_pitch)
     set xm [expr {$p(ring_in) + 8.5}]
     set ym [expr {$q_pitch / 2.0}]
     set x_right [expr {2.0 * $xm}]
@@ -1360,6 +1360,191 @@ proc draw_cap_bank {} {
     rect m5 [expr {-$inner}] $strap_lo [expr {-$inner + 3.5}] $strap_hi
     pin TANKP m5 [expr {$inner - 3.5}] $strap_lo $inner [expr {$strap_lo + 2.0}]
     pin TANKN m5 [expr {-$inner}] $strap_lo [expr {-$inner + 3.5}] [expr {$strap_lo + 2.0}]
+}
+
+
+# YERVA_CORE
+# The leaf cells come in as their own GDS, read-only, so each is written out exactly as its own
+# run drew it. A generated cell written into a second GDS in the same run loses its poly resistor
+# marker, so the assembly never regenerates them.
+array set core {
+    gap_tail 4.0   gap_bank 3.0
+    tank_w 4.0   tank_out 1.5
+    source_x0 -8.2
+    tie_x 3.0   tie_w 1.0
+    bias_w 0.6   bias_out 3.0
+    trunk_w 2.0   trunk_gap 3.0
+}
+
+# Cell outline and one port's box of a leaf cell, in its own um
+# findlabel finds nothing until the cell has been selected, and then leaves the box where it was.
+proc leaf_box {cell {label {}}} {
+    load $cell
+    select top cell
+    if {$label ne ""} {
+        box values 0 0 0 0
+        findlabel $label
+        if {[box values] eq {0 0 0 0}} {
+            error "$cell has no label $label"
+        }
+    }
+    return [lmap v [box values] {expr {$v / 200.0}}]
+}
+
+# Places a leaf with orient 0 or 180, its origin at x y, and records the map into the parent.
+proc leaf {name cell orient x y} {
+    global top leaves
+    load $top
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $name
+    set leaves($name) [list $cell [expr {$orient == 180 ? -1 : 1}] $x $y]
+}
+
+# A leaf's port box in the parent's um
+proc leaf_pin {name label} {
+    global top leaves
+    lassign $leaves($name) cell sign x y
+    lassign [leaf_box $cell $label] x0 y0 x1 y1
+    load $top
+    lassign [lsort -real [list [expr {$x + $sign * $x0}] [expr {$x + $sign * $x1}]]] px0 px1
+    lassign [lsort -real [list [expr {$y + $sign * $y0}] [expr {$y + $sign * $y1}]]] py0 py1
+    return [list $px0 $py0 $px1 $py1]
+}
+
+# The rectangle and its mirror image about the centre line
+proc twin {layer x0 y0 x1 y1} {
+    global centre
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {2.0 * $centre - $x1}] $y0 [expr {2.0 * $centre - $x0}] $y1
+}
+
+# Top-cell port over a leaf's own port metal
+proc relabel {name label layer} {
+    lassign [leaf_pin $name $label] x0 y0 x1 y1
+    pin $label $layer $x0 $y0 $x1 $y1
+}
+
+proc draw_core {} {
+    global core pair centre colpitts
+    array set s [array get core]
+    foreach cell {colpitts tail_dac cap_bank} {
+        gds readonly true
+        gds read build/layout/yerva_$cell.gds
+    }
+    pair_geometry
+    set centre [expr {$pair(ring_in) + 8.5}]
+    lassign [leaf_box yerva_colpitts] cx0 cy0 cx1 cy1
+    lassign [leaf_box yerva_tail_dac] tx0 ty0 tx1 ty1
+    lassign [leaf_box yerva_cap_bank] bx0 by0 bx1 by1
+    lassign [leaf_box yerva_tail_dac SP] tail_sp
+    lassign [leaf_box yerva_tail_dac SN] - - tail_sn
+    new_cell yerva_core
+
+    # Placement
+    # The pair stays at its own origin. The tail DAC hangs below it with its cascodes facing the
+    # pair's sources, and the bank is turned over above it, plates down and TANKP on the right.
+    set tail_x [expr {round(($centre - ($tail_sp + $tail_sn) / 2.0) * 200.0) / 200.0}]
+    set tail_y [expr {$cy0 - $s(gap_tail) - $ty1}]
+    set bank_y [expr {$cy1 + $s(gap_bank) + $by1}]
+    leaf xpair yerva_colpitts 0 0 0
+    leaf xtail yerva_tail_dac 0 $tail_x $tail_y
+    leaf xbank yerva_cap_bank 180 $centre $bank_y
+
+    # Tank straps
+    # Each side leaves the pair's upper tank strap at its outer end, rises outside the pair, clear
+    # of the VG replica on the left, and runs in under the bank's strap.
+    set h1 [expr {$colpitts(c1_side) / 2.0}]
+    set far [expr {$pair(plate_edge) - $h1 - 0.93 - ($colpitts(c1_plates) / 2 - 1) * ($colpitts(c1_side) + 3.0)}]
+    set left_end [expr {$far - $h1 - 0.235}]
+    set strap_lo [expr {$colpitts(q_pitch) - $pair(strap)}]
+    set strap_hi [expr {$colpitts(q_pitch) + $pair(strap)}]
+    set outer1 [expr {$cx0 - $s(tank_out)}]
+    set outer0 [expr {$outer1 - $s(tank_w)}]
+    lassign [leaf_pin xbank TANKN] nx0 ny0 nx1 ny1
+    set top0 $ny0
+    set top1 [expr {$ny0 + $s(tank_w)}]
+    twin m5 $outer0 $strap_lo [expr {$left_end + 1.0}] $strap_hi
+    twin m5 $outer0 $strap_lo $outer1 $top1
+    twin m5 $outer0 $top0 $nx1 $top1
+    set mid [expr {($strap_hi + $top0) / 2.0}]
+    pin TANKN m5 $outer0 [expr {$mid - 1.0}] $outer1 [expr {$mid + 1.0}]
+    pin TANKP m5 [expr {2.0 * $centre - $outer1}] [expr {$mid - 1.0}] [expr {2.0 * $centre - $outer0}] [expr {$mid + 1.0}]
+
+    # Source links
+    # SP drops from the pair's outer source lane, beside its C1 plates, to the outer end of the
+    # cascode drain band.
+    lassign [leaf_pin xpair SP] px0 py0 px1 py1
+    lassign [leaf_pin xtail SP] dx0 dy0 dx1 dy1
+    twin m3 $s(source_x0) $dy0 $px1 $py1
+    twin m3 $s(source_x0) $dy0 [expr {$dx0 + 1.0}] $dy1
+
+    # VSS ties from the pair's lower quadrant rings to the cascode ring
+    set ring_line [expr {$tail_y + $ty1 - 0.21}]
+    twin m1 $s(tie_x) [expr {$ring_line - 0.1}] [expr {$s(tie_x) + $s(tie_w)}] [expr {-$pair(ring_y) + 0.1}]
+
+    # IBIAS
+    # The pair's replica and the tail's local reference both mirror it. It runs on met4 outside the
+    # left tank strap, and reaches the tail through the met3 line that joins its reference gates.
+    set bias_x1 [expr {$outer0 - $s(bias_out)}]
+    set bias_x0 [expr {$bias_x1 - $s(bias_w)}]
+    # The stack hangs below the replica's gate bar, because the wide source band above it needs
+    # 0.28 um of met2 spacing.
+    lassign [leaf_pin xpair NB] gx0 gy0 gx1 gy1
+    set gy [expr {$gy0 - 0.2}]
+    rect m1 [expr {$gx0 + 0.05}] [expr {$gy0 - 0.41}] [expr {$gx0 + 0.47}] $gy1
+    stack 1 4 [expr {$gx0 + 0.1}] [expr {$gy - 0.16}] [expr {$gx0 + 0.42}] [expr {$gy + 0.16}] 0.05
+    rect m3 [expr {$gx0 + 0.05}] [expr {$gy - 0.3}] [expr {$gx0 + 0.6}] [expr {$gy + 0.21}]
+    rect m4 $bias_x0 [expr {$gy - 0.3}] [expr {$gx0 + 0.47}] [expr {$gy + 0.3}]
+    lassign [leaf_pin xtail NB] rx0 ry0 rx1 ry1
+    set ry [expr {($ry0 + $ry1) / 2.0}]
+    rect via3 [expr {$rx0 + 0.19}] [expr {$ry - 0.16}] [expr {$rx0 + 0.51}] [expr {$ry + 0.16}]
+    rect m4 $bias_x0 [expr {$ry - 0.3}] [expr {$rx0 + 0.6}] [expr {$ry + 0.3}]
+    pin IBIAS m4 $bias_x0 [expr {$ry - 0.3}] $bias_x1 [expr {$gy + 0.3}]
+
+    # Supply trunks
+    # VDD and VSS run on met3 outside IBIAS, and each leaf's supply ring reaches them on met2.
+    set vdd_x1 [expr {$bias_x0 - $s(trunk_gap)}]
+    set vdd_x0 [expr {$vdd_x1 - $s(trunk_w)}]
+    set vss_x1 [expr {$vdd_x0 - $s(trunk_gap)}]
+    set vss_x0 [expr {$vss_x1 - $s(trunk_w)}]
+    set feeds(VDD) {}
+    foreach leaf {xpair xtail} {
+        lassign [leaf_pin $leaf VDD] x0 y0 x1 y1
+        lappend feeds(VDD) [list $x0 [expr {($y0 + $y1) / 2.0}]]
+    }
+    # The bank's VDD label sits at the left end of its tap line, next to the VBK columns, so the
+    # feed takes the line's other end, which the turn puts on the left.
+    lassign [leaf_box yerva_cap_bank VDD] x0 y0 x1 y1
+    load yerva_core
+    lappend feeds(VDD) [list [expr {$centre + $x0 + 0.14}] [expr {$bank_y - ($y0 + $y1) / 2.0}]]
+    lassign [leaf_pin xtail VSS] x0 y0 x1 y1
+    set feeds(VSS) [list [list $x0 [expr {($y0 + $y1) / 2.0}]]]
+    lassign [leaf_box yerva_cap_bank VSS] x0 - x1
+    load yerva_core
+    set ring_x [expr {-($x0 + $x1) / 2.0}]
+    lappend feeds(VSS) [list [expr {$centre - $ring_x - 0.145}] [expr {$bank_y - 60.0}]]
+    foreach net {VDD VSS} t0 [list $vdd_x0 $vss_x0] t1 [list $vdd_x1 $vss_x1] {
+        set ys {}
+        foreach feed $feeds($net) {
+            lassign $feed x y
+            rect m1 [expr {$x - 0.055}] [expr {$y - 0.2}] [expr {$x + 0.345}] [expr {$y + 0.2}]
+            rect via1 [expr {$x + 0.015}] [expr {$y - 0.13}] [expr {$x + 0.275}] [expr {$y + 0.13}]
+            rect m2 [expr {$t0 + 0.3}] [expr {$y - 0.2}] [expr {$x + 0.375}] [expr {$y + 0.2}]
+            rect via2 [expr {$t0 + 0.4}] [expr {$y - 0.15}] [expr {$t1 - 0.4}] [expr {$y + 0.15}]
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        pin $net m3 $t0 [expr {[lindex $ys 0] - 0.5}] $t1 [expr {[lindex $ys end] + 0.5}]
+    }
+
+    # Control ports, labelled on the leaves' own port metal
+    foreach label {TAILON D0 D1 D2 D3} {
+        relabel xtail $label m4
+    }
+    foreach label {B0 B1 B2} {
+        relabel xbank $label m2
+    }
 }
 
 # OUTPUT

@@ -70,20 +70,83 @@ def group_key(device):
             frozenset((device["drain"].lower(), device["source"].lower())))
 
 
-def schematic_names(text):
-    """Instance name and drain net of each MOSFET of a schematic by its group key, where that key
-    is unique."""
-    names = {}
+def subcircuits(text, where):
+    """Each .subckt of a schematic as (ports, [(line number, fields)]), by lower-case name."""
+    found = {}
+    inside = None
     for line_number, line in logical_lines(text):
         fields = line.split(";")[0].split()
-        if len(fields) >= 6 and fields[0][0].upper() == "X" and MOSFET.match(fields[5]):
-            where = f"schematic line {line_number}"
-            device = dict(zip(("name", "drain", "gate", "source", "bulk", "model"), fields[:6]))
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            if inside is not None or len(fields) < 2:
+                raise ParseError(f"{where} line {line_number}: unexpected .subckt")
+            inside = fields[1].lower()
+            found[inside] = (fields[2:], [])
+        elif head == ".ends":
+            if inside is None:
+                raise ParseError(f"{where} line {line_number}: .ends outside a subcircuit")
+            inside = None
+        elif inside is not None:
+            found[inside][1].append((line_number, fields))
+    if inside is not None:
+        raise ParseError(f"{where}: subcircuit {inside} has no .ends")
+    return found
+
+
+def flat_mosfets(text, others=()):
+    """Every MOSFET of the schematic's first subcircuit, with those of its own subcircuits taken
+    from text or others, as name, drain, gate, source, bulk, model and length.
+
+    A device or net inside instance X1 is named as the flat extraction names it, X1_name.
+    """
+    library = {}
+    for number, other in enumerate([text, *others]):
+        library.update({name: found for name, found in subcircuits(other, f"schematic {number + 1}").items()
+                        if name not in library})
+    top = next(iter(subcircuits(text, "schematic 1")), None)
+    if top is None:
+        lines = [(number, line.split(";")[0].split()) for number, line in logical_lines(text)]
+        return list(_mosfets(lines, {}, "", library, ()))
+    ports, lines = library[top]
+    return list(_mosfets(lines, {port.lower(): port for port in ports}, "", library, (top,)))
+
+
+def _mosfets(lines, nets, prefix, library, parents):
+    def net(name):
+        return nets.get(name.lower(), prefix + name)
+
+    for line_number, fields in lines:
+        if not fields or fields[0].startswith(("*", ".")) or fields[0][0].upper() != "X":
+            continue
+        where = f"schematic line {line_number}"
+        if len(fields) >= 6 and MOSFET.match(fields[5]):
             lengths = [field for field in fields[6:] if field.lower().startswith("l=")]
             if len(lengths) != 1:
                 raise ParseError(f"{where}: MOSFET without one length")
-            device["l"] = spice_number(lengths[0][2:], where)
-            names.setdefault(group_key(device), []).append((device["name"], device["drain"]))
+            yield {"name": prefix + fields[0], "drain": net(fields[1]), "gate": net(fields[2]),
+                   "source": net(fields[3]), "bulk": net(fields[4]), "model": fields[5],
+                   "l": spice_number(lengths[0][2:], where)}
+            continue
+        pins = [field for field in fields[1:] if "=" not in field]
+        child = pins[-1].lower()
+        if child in parents:
+            raise ParseError(f"{where}: {child} instantiates itself")
+        if child in library:
+            ports, body = library[child]
+            if len(ports) != len(pins) - 1:
+                raise ParseError(f"{where}: {child} has {len(ports)} ports, not {len(pins) - 1}")
+            inner = {port.lower(): net(outer) for port, outer in zip(ports, pins[:-1])}
+            yield from _mosfets(body, inner, f"{prefix}{fields[0]}_", library, (*parents, child))
+
+
+def schematic_names(text, *others):
+    """Instance name and drain net of each MOSFET of a schematic by its group key, where that key
+    is unique. others hold the subcircuits that the schematic instantiates."""
+    names = {}
+    for device in flat_mosfets(text, others):
+        names.setdefault(group_key(device), []).append((device["name"], device["drain"]))
     return {key: found[0] for key, found in names.items() if len(found) == 1}
 
 
@@ -147,14 +210,17 @@ def instance(group):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]")
+    if len(sys.argv) < 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice [SUBCIRCUITS.spice ...]]")
     source, target = sys.argv[1:3]
     try:
         names = {}
-        if len(sys.argv) == 4:
-            with open(sys.argv[3]) as schematic:
-                names = schematic_names(schematic.read())
+        if len(sys.argv) > 3:
+            texts = []
+            for path in sys.argv[3:]:
+                with open(path) as schematic:
+                    texts.append(schematic.read())
+            names = schematic_names(*texts)
         with open(source) as netlist:
             merged = merge(netlist.read(), names)
     except (OSError, ParseError) as error:

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -214,20 +216,57 @@ def test_margin_refuses_a_tank_without_loss():
 
 # SENSE COPY
 
-def test_sense_copy_keeps_the_kit_devices_in_order(tmp_path):
-    copy = fixture.sense_copy(tmp_path)
-    original = (fixture.ROOT / "cells" / "yerva_vco.spice").read_text().splitlines()
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def kit_lines(lines):
+    return [line.split()[0] for line in lines if "sky130_fd_pr__" in line]
+
+
+def test_sense_copy_of_the_flat_core_keeps_the_kit_devices_in_order(tmp_path):
+    netlist = CASES / "core_flat.spice"
+    copy = fixture.sense_copy(tmp_path, netlist)
     sensed = copy.read_text().splitlines()
-    assert [line for line in sensed if "sky130_fd_pr__" in line] == \
-        [line for line in original if "sky130_fd_pr__" in line]
-    pair = next(line for line in sensed if line.startswith("XPAIR"))
-    assert pair.split()[1:3] == ["TANKP_CORE", "TANKN_CORE"]
+    core = netlist.read_text().splitlines()
+    original = (fixture.ROOT / "cells" / "yerva_vco.spice").read_text().splitlines()
+    assert kit_lines(sensed) == kit_lines(core) + kit_lines(original)
     assert "VSENP TANKP TANKP_CORE 0" in sensed
     assert "VSENN TANKN TANKN_CORE 0" in sensed
+    assert next(line for line in sensed if line.startswith("XCORE")).split()[-1] == "yerva_core_sense"
 
 
-def test_sense_copy_refuses_a_netlist_without_the_pair(tmp_path):
-    source = tmp_path / "other.spice"
-    source.write_text(".subckt other TANKP TANKN\nXCORE TANKP TANKN core\n.ends\n")
-    with pytest.raises(fixture.SimulationError, match="XPAIR"):
-        fixture.sense_copy(tmp_path, source)
+def test_sense_copy_of_the_flat_core_leaves_the_bank_outside(tmp_path):
+    sensed = {line.split()[0]: line.split() for line in
+              fixture.sense_copy(tmp_path, CASES / "core_flat.spice").read_text().splitlines() if line[:1] in ("X", "C")}
+    assert sensed["XPAIR_XM1P"][1] == "TANKP_CORE"
+    assert sensed["XPAIR_XM1N"][1] == "TANKN_CORE"
+    assert sensed["X22"][1] == "TANKP_CORE"                  # C1
+    assert sensed["Cw2"][1:3] == ["TANKN_CORE", "TANKP_CORE"]
+    assert sensed["Cw3"][1] == "TANKP_CORE"
+    assert sensed["X721"][1] == "TANKP"                      # bank plate
+    assert sensed["X813"][1] == "TANKN"
+    assert sensed["Cw4"][1] == "TANKP"                       # strap over a bank node
+
+
+def test_sense_copy_of_the_schematic_core_senses_the_pair_instance(tmp_path):
+    netlist = fixture.ROOT / "cells" / "yerva_core.spice"
+    sensed = fixture.sense_copy(tmp_path, netlist).read_text().splitlines()
+    pair = next(line for line in sensed if line.startswith("XPAIR"))
+    bank = next(line for line in sensed if line.startswith("XBANK"))
+    assert pair.split()[1:3] == ["TANKP_CORE", "TANKN_CORE"]
+    assert bank.split()[1:3] == ["TANKP", "TANKN"]
+
+
+def test_sense_copy_refuses_a_core_without_the_pair(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt yerva_core TANKP TANKN VSS\nC1 TANKP VSS 1f\n.ends yerva_core\n")
+    with pytest.raises(fixture.SimulationError, match="pair"):
+        fixture.sense_copy(tmp_path, netlist)
+    netlist.write_text(".subckt yerva_core TANKP TANKN VSS\nC1 TANKP VSS 1f\n")
+    with pytest.raises(fixture.SimulationError, match="yerva_core"):
+        fixture.sense_copy(tmp_path, netlist)
+
+
+def test_core_node_follows_the_netlist():
+    assert fixture.core_node(CASES / "core_flat.spice", "xpair", "vg") == "xip.xcore.xpair_vg"
+    assert fixture.core_node(fixture.ROOT / "cells" / "yerva_core.spice", "xtail", "xp") == "xip.xcore.xtail.xp"

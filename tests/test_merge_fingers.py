@@ -52,3 +52,40 @@ def test_garbled_line_fails():
         merge_fingers.merge(EXTRACTED.replace("C0 D S 2.5f", "C0 D S twofemto"))
     with pytest.raises(merge_fingers.ParseError):
         merge_fingers.merge(EXTRACTED.replace("ad=1.5", "ad=1.5 xyz=3"))
+
+
+# HIERARCHICAL SCHEMATIC
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_flat_extraction_takes_the_leaf_names_and_drains():
+    schematic = (CASES / "merge_core_schematic.spice").read_text()
+    leaves = (CASES / "merge_core_leaves.spice").read_text()
+    names = merge_fingers.schematic_names(schematic, leaves)
+    merged = devices(merge_fingers.merge((CASES / "merge_core_extracted.spice").read_text(), names))
+    assert set(merged) == {"XPAIR_XM1P", "XPAIR_XM1N", "XPAIR_XMB", "XLOAD_XS"}
+    assert merged["XPAIR_XM1P"][1:5] == ["TANKP", "xpair_g", "sp", "VSS"]
+    assert merged["XPAIR_XM1N"][1:5] == ["sn", "xpair_g", "TANKN", "VSS"]     # the schematic's drain
+    assert merged["XLOAD_XS"][1:5] == ["TANKP", "VSS", "TANKN", "VSS"]
+    assert int(dict(field.split("=") for field in merged["XPAIR_XM1P"][6:])["nf"]) == 2
+
+
+def test_leaf_nets_are_prefixed_and_ports_are_not():
+    schematic = (CASES / "merge_core_schematic.spice").read_text()
+    leaves = (CASES / "merge_core_leaves.spice").read_text()
+    found = {device["name"]: device for device in merge_fingers.flat_mosfets(schematic, [leaves])}
+    assert found["XPAIR_XMB"]["drain"] == "XPAIR_G" and found["XPAIR_XMB"]["gate"] == "NB"
+    assert found["XPAIR_XM1P"]["source"] == "SP"
+
+
+def test_hierarchy_with_a_wrong_pin_count_fails():
+    schematic = (CASES / "merge_core_schematic.spice").read_text().replace("SN NB VSS pair", "NB VSS pair")
+    with pytest.raises(merge_fingers.ParseError, match="ports"):
+        merge_fingers.schematic_names(schematic, (CASES / "merge_core_leaves.spice").read_text())
+
+
+def test_missing_ends_fails():
+    leaves = (CASES / "merge_core_leaves.spice").read_text().replace(".ends load\n", "")
+    with pytest.raises(merge_fingers.ParseError, match="ends"):
+        merge_fingers.schematic_names((CASES / "merge_core_schematic.spice").read_text(), leaves)

@@ -43,26 +43,83 @@ def reference_levels(vdd):
     return refn + 0.105, refn
 
 
-def sense_copy(folder, source=ROOT / "cells" / "yerva_vco.spice"):
-    """Copy of yerva_vco with XPAIR's tank pins through zero-volt sources VSENP and VSENN.
+def core_subcircuit(netlist):
+    """The logical lines of yerva_core's definition in a bench netlist, from .subckt to .ends."""
+    lines = None
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if lines is None:
+            if words[:2] == [".subckt", "yerva_core"]:
+                lines = [line]
+        elif line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                return lines
+    raise SimulationError(f"{netlist}: no complete yerva_core subcircuit")
 
-    The copy is written into the run folder and never replaces the cell. It adds no kit device,
-    so the mismatch draws keep the order of the cell's own deck.
+
+def core_flat(netlist):
+    """True where yerva_core is its flat extraction, False where it is the schematic.
+
+    A net or device inside a leaf of the core is then X_name, else X.name, as signoff names them.
+    """
+    leaves = [line for line in core_subcircuit(netlist)
+              if line[:1].upper() == "X" and line.split()[-1].lower() == "yerva_colpitts"]
+    return not leaves
+
+
+def core_node(netlist, leaf, name):
+    """Path of a net or device of a core leaf from the bench's top level."""
+    return f"xip.xcore.{leaf}{'_' if core_flat(netlist) else '.'}{name}"
+
+
+def _nodes(fields):
+    """The nets of one element line: two for C and R, else every field before the model."""
+    if fields[0][0].upper() in "CR":
+        return fields[1:3]
+    positional = [field for field in fields[1:] if "=" not in field]
+    return positional[:-1]
+
+
+def sense_copy(folder, netlist, source=ROOT / "cells" / "yerva_vco.spice"):
+    """Copy of yerva_vco whose core, yerva_core_sense, has the pair's tank current sensed by
+    zero-volt sources VSENP and VSENN.
+
+    Everything on the tank nodes but the bank (its instance, or every element that touches a net
+    of it) goes on the sensed side. The extra parts there are the straps' capacitance, which adds
+    no conductance. The copy is written into the run folder and never replaces the cells. It adds
+    no kit device, so the mismatch draws keep the order of the cell's own deck.
     """
     lines = source.read_text().splitlines()
-    pair = [k for k, line in enumerate(lines) if line.split()[:1] == ["XPAIR"]]
-    if len(pair) != 1 or lines[pair[0]].split()[1:3] != ["TANKP", "TANKN"]:
-        raise SimulationError(f"{source}: no single XPAIR line with TANKP and TANKN as its first pins")
-    fields = lines[pair[0]].split()
-    fields[1:3] = ["TANKP_CORE", "TANKN_CORE"]
-    lines[pair[0]:pair[0] + 1] = [
-        " ".join(fields),
-        "VSENP TANKP TANKP_CORE 0",
-        "VSENN TANKN TANKN_CORE 0",
-    ]
+    core = [k for k, line in enumerate(lines) if line.split()[:1] == ["XCORE"]]
+    if len(core) != 1 or lines[core[0]].split()[-1] != "yerva_core":
+        raise SimulationError(f"{source}: no single XCORE line of yerva_core")
+    lines[core[0]] = lines[core[0]].replace("yerva_core", "yerva_core_sense")
+
+    body = core_subcircuit(netlist)
+    sensed = [body[0].replace("yerva_core", "yerva_core_sense", 1),
+              "VSENP TANKP TANKP_CORE 0", "VSENN TANKN TANKN_CORE 0"]
+    for line in body[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            sensed.append(line)
+            continue
+        nodes = [node.lower() for node in _nodes(fields)]
+        bank = fields[-1].lower() == "yerva_cap_bank" or any(node.startswith("xbank_") for node in nodes)
+        if {"tankp", "tankn"} & set(nodes) and not bank:
+            count = len(_nodes(fields))
+            fields[1:count + 1] = [{"tankp": "TANKP_CORE", "tankn": "TANKN_CORE"}.get(node.lower(), node)
+                                   for node in fields[1:count + 1]]
+        sensed.append(" ".join(fields))
+    if not any(line.lower().startswith(("xpair ", "xpair_")) for line in sensed if "TANKP_CORE" in line):
+        raise SimulationError(f"{netlist}: no pair device on the sensed side of yerva_core")
+    sensed.append(".ends yerva_core_sense")
+
     copy = folder / "yerva_vco_sense.spice"
     copy.write_text("* Bench copy of cells/yerva_vco.spice with the core's tank current sensed\n"
-                    + "\n".join(lines) + "\n")
+                    + "\n".join(sensed) + "\n" + "\n".join(lines) + "\n")
     return copy
 
 
@@ -243,6 +300,15 @@ def deck(title, body, control, vdd):
         ".end",
         "",
     ])
+
+
+def block_deck(env, path):
+    """A block bench's plain deck with the corner's header, netlist and supply put in after its title."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise SimulationError(f"{path} has no title line")
+    return "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}",
+                      f".param vdd={env['vdd']}", *lines[1:], ""])
 
 
 def run(folder, name, text, timeout=1800):

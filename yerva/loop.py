@@ -57,8 +57,8 @@ def _injections(sweep, tag):
             "let cnr = real(v(coiln) - v(vss))", "let cni = imag(v(coiln) - v(vss))",
             "let ipr = real(vap#branch)", "let ipi = imag(vap#branch)",
             "let inr = real(van#branch)", "let ini = imag(van#branch)",
-            "let apr = real(v.xip.vsenp#branch)", "let api = imag(v.xip.vsenp#branch)",
-            "let anr = real(v.xip.vsenn#branch)", "let ani = imag(v.xip.vsenn#branch)",
+            "let apr = real(v.xip.xcore.vsenp#branch)", "let api = imag(v.xip.xcore.vsenp#branch)",
+            "let anr = real(v.xip.xcore.vsenn#branch)", "let ani = imag(v.xip.xcore.vsenn#branch)",
             f"wrdata {tag}_{side}.txt {' '.join(VECTORS)}",
             "destroy all",
         ]
@@ -109,7 +109,8 @@ def static_deck(env, vdd, runs):
     of the held kick at that code, or None. The deck first solves the state that the transient
     deck starts from (tail off, code 0, bank 0), and prints the mismatch check there.
     """
-    vco = fixture.sense_copy(env["dir"])
+    vco = fixture.sense_copy(env["dir"], env["netlist"])
+    check = fixture.core_node(env["netlist"], "xpair", "vg")
     body = fixture.bench(vdd, logic="static", bank=4, tail_on=False, code=0, vco=vco)
     if any(held for *_, held in runs):
         body += _pin_hold()
@@ -117,11 +118,11 @@ def static_deck(env, vdd, runs):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=15",
-        "save v(xip.xpair.vg) v(tankp) v(tankn) v(coilp) v(coiln) v(vss) vap#branch van#branch"
-        " v.xip.vsenp#branch v.xip.vsenn#branch"
+        f"save v({check}) v(tankp) v(tankn) v(coilp) v(coiln) v(vss) vap#branch van#branch"
+        " v.xip.xcore.vsenp#branch v.xip.xcore.vsenn#branch"
         + (" vkp#branch vkn#branch" if any(held for *_, held in runs) else ""),
         "op",
-        "let check = v(xip.xpair.vg)",
+        f"let check = v({check})",
         'echo "check = $&check"',
     ]
     for code, bank, sweeps, held in runs:

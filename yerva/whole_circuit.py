@@ -9,12 +9,11 @@ SPAN = 1.8e-6                    # enable edge to the end of a calibration's rec
 WINDOW = 300e-9
 TARGET = 0.400
 TOLERANCE = 0.15
-CHECK = "v(xip.xpair.vg)"        # mismatch-only DC level printed by every deck of one run
+CHECK = ("xpair", "vg")         # mismatch-only DC level printed by every deck of one run
 CHECK_TOLERANCE = 50e-6
 
 CODE_PINS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 BANK_BITS = ["bank0", "bank1", "bank2"]
-DEVICE = "m.xip.xtail.{}.msky130_fd_pr__nfet_01v8"
 TAIL = {
     "cascode": {"p": ("cascode_p", "xcp"), "n": ("cascode_n", "xcn")},
     "sink": {"p": ("sink_p", "xmtpb"), "n": ("sink_n", "xmtnb")},
@@ -28,6 +27,10 @@ Calibration = namedtuple("Calibration",
 Headroom = namedtuple("Headroom", "margin side lowest saturation")
 
 
+def check_node(env):
+    return f"v({fixture.core_node(env['netlist'], *CHECK)})"
+
+
 # TRANSIENT
 
 def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
@@ -35,9 +38,10 @@ def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
     vdd = env["vdd"]
     body = fixture.bench(vdd, logic="gates", bank=bank, noise_sigma=sigma, enable=enable,
                          bank_steps=bank_steps)
+    check = check_node(env)
+    tail = {name: f"v({fixture.core_node(env['netlist'], 'xtail', name)})" for name in ("xp", "xn", "tpb", "tnb")}
     saved = ["v(tankp)", "v(tankn)", "v(vss)", "vsup#branch", *CODE_PINS, "v(done)", "v(fail)",
-             "v(xip.b0)", "v(xip.b1)", "v(xip.b2)", "v(xip.sp)", "v(xip.sn)", "v(xip.xtail.xp)",
-             "v(xip.xtail.xn)", "v(xip.xtail.tpb)", "v(xip.xtail.tnb)", CHECK]
+             "v(xip.b0)", "v(xip.b1)", "v(xip.b2)", "v(xip.xcore.sp)", "v(xip.xcore.sn)", *tail.values(), check]
     # The check is read from the transient's own operating point, the state that the static decks
     # solve first.
     control = f"""
@@ -48,7 +52,7 @@ option klu
 * too small") at clock-edge breakpoints at ss_hot on the extracted core.
 option reltol=5e-4
 tran 10p {stop:.9g} 0 10p
-let check_vector = {CHECK}
+let check_vector = {check}
 let check = check_vector[0]
 echo "check = $&check"
 set wr_singlescale
@@ -57,10 +61,10 @@ let idd = -vsup#branch
 let bank0 = v(xip.b0) - v(vss)
 let bank1 = v(xip.b1) - v(vss)
 let bank2 = v(xip.b2) - v(vss)
-let cascode_p = v(xip.sp) - v(xip.xtail.xp)
-let cascode_n = v(xip.sn) - v(xip.xtail.xn)
-let sink_p = v(xip.xtail.tpb) - v(vss)
-let sink_n = v(xip.xtail.tnb) - v(vss)
+let cascode_p = v(xip.xcore.sp) - {tail["xp"]}
+let cascode_n = v(xip.xcore.sn) - {tail["xn"]}
+let sink_p = {tail["tpb"]} - v(vss)
+let sink_n = {tail["tnb"]} - v(vss)
 wrdata {name}.txt {' '.join(VECTORS)}
 """
     text = fixture.deck("yerva whole circuit from an enable edge", body, control, vdd)
@@ -155,11 +159,13 @@ def saturation(env, code, bank, check):
     """vdsat of the tail's cascodes and base sinks from .op at code and bank, tail on."""
     vdd = env["vdd"]
     body = fixture.bench(vdd, logic="static", bank=bank, tail_on=False, code=0)
-    control = ["option numdgt=12", f"save {CHECK}", "op", f"let check = {CHECK}", 'echo "check = $&check"',
+    node = check_node(env)
+    control = ["option numdgt=12", f"save {node}", "op", f"let check = {node}", 'echo "check = $&check"',
                loop.control_levels(code, bank, True, vdd), "op"]
     for group, sides in TAIL.items():
         for side, (_, instance) in sides.items():
-            control += [f"let {group}_{side} = @{DEVICE.format(instance)}[vdsat]",
+            device = "m." + fixture.core_node(env["netlist"], "xtail", instance) + ".msky130_fd_pr__nfet_01v8"
+            control += [f"let {group}_{side} = @{device}[vdsat]",
                         f'echo "{group}_{side}_vdsat = $&{group}_{side}"']
     text = fixture.deck("yerva tail saturation voltages at a static code", body,
                         "\n".join(control), vdd)
