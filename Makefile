@@ -4,8 +4,8 @@ CONFIG := signoff/yerva.toml
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff vco nyquist tune trip describing buffer bank tail stress cm_kick \
-        bank_step mismatch crossings layout layout-png extracted clean
+.PHONY: all test pytest signoff model-table vco nyquist tune trip describing buffer bank tail stress cm_kick \
+        bank_step mismatch crossings layout layout-png extracted flow flow-png plots results clean
 
 all: rtl
 
@@ -25,15 +25,31 @@ signoff: rtl extracted
 vco nyquist tune trip describing buffer bank tail: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
+# DATASHEET
+# Both read finished runs and simulate nothing. SIGNOFF_RUN is the spec folder of a sign-off run,
+# MODEL_RUNS the model runs of make model-table or a spec folder that holds the model bench.
+SIGNOFF_RUN ?= build/signoff/yerva/spec
+MODEL_RUNS ?= build/model-table
+
+plots:
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUN) $(MODEL_RUNS)
+
+results:
+	$(PYTHON) doc/results.py $(SIGNOFF_RUN)
+
 # CORE LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CELLS := colpitts tail_dac cap_bank
+LEAF_CELLS := colpitts tail_dac cap_bank
+CORE_CELLS := $(LEAF_CELLS) core
 PYTHON_EXE ?= python3
 
 layout: $(CORE_CELLS:%=build/layout/yerva_%.gds)
 
 # One Magic run per cell, because a generated cell written into a second GDS in the same run
-# loses its poly resistor marker.
+# loses its poly resistor marker. The assembly, yerva_core, reads the leaf cells' GDS read-only
+# instead of drawing them again, so each leaf keeps its marker and stays exactly as signed off.
+build/layout/yerva_core.gds: $(LEAF_CELLS:%=build/layout/yerva_%.gds)
+
 build/layout/yerva_%.gds: layout/core.tcl
 	@mkdir -p build/layout
 	rm -f $@
@@ -42,17 +58,32 @@ build/layout/yerva_%.gds: layout/core.tcl
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py doc/layout.png $(CORE_CELLS:%=build/layout/yerva_%.gds)
+	$(PYTHON_EXE) layout/picture.py doc/layout.png build/layout/yerva_core.gds
 
 # Magic extracts every finger as a transistor of its own, which makes the extracted core many
 # times slower to simulate, so the parallel fingers are merged before the benches use it.
 extracted: layout
 	$(SIGNOFF) extract -j 2 -D netlist= signoff/core.toml $(CORE_CELLS:%=yerva_%)
 	@mkdir -p build/merged
-	for cell in $(CORE_CELLS); do \
+	for cell in $(LEAF_CELLS); do \
 		$(PYTHON) layout/merge_fingers.py build/extracted/yerva_$$cell.spice build/merged/yerva_$$cell.spice \
 			cells/yerva_$$cell.spice || exit 1; \
 	done
+	$(PYTHON) layout/merge_fingers.py build/extracted/yerva_core.spice build/merged/yerva_core.spice \
+		cells/yerva_core.spice $(LEAF_CELLS:%=cells/yerva_%.spice)
+
+# CALIBRATION LOGIC THROUGH THE STOCK OPENROAD FLOW
+# The flow bench runs this target. Its work folder is build/flow.
+FLOW_GDS := build/flow/results/sky130hd/yerva_cal/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/run.py
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/picture.py doc/flow.png $(FLOW_GDS)
 
 # Benches whose rows sit at one other corner
 stress cm_kick: rtl extracted
@@ -86,3 +117,15 @@ crossings: rtl extracted
 
 clean:
 	rm -rf build
+
+# MODEL TABLE FOR THE LOGIC BENCH
+# The model bench at each corner writes its amplitude against code; tb/model_amplitude.txt is
+# typed from those four runs and committed with this target as its generator.
+MODEL_TABLE_RUNS := build/model-table
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-table: rtl extracted
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out $(MODEL_TABLE_RUNS)/$$corner & \
+	done; wait
+	$(PYTHON) benches/model_table.py tb/model_amplitude.txt $(MODEL_TABLE_RUNS) $(MODEL_CORNERS)
