@@ -106,6 +106,31 @@ then calibrated to code 10 at 426 mV with a margin of 1.585 (`signoff sim signof
 --corner ss_hot --samples 0`, before the last threshold trim). The change had its own review
 (``doc/design_review.rst``, B1 to B7).
 
+Divider without C2 (attempt 3 on core_margin_at_trip and core_amplitude_at_margin)
+-----------------------------------------------------------------------------------
+
+These own rows ask for a margin of 1.5 at 340 mV at ss_hot, where the core alone gives 1.470 on the
+schematic and 1.432 extracted. A larger share of the tank swing at the pair's gate and source makes
+the pair compress at a lower amplitude, so we took the floating C2 out of a scratch copy of the
+schematic, which leaves only the pair's Cgs and the cascodes' drains on the source nodes
+(`signoff sim signoff/yerva.toml describing --corner ss_hot --samples 0 --schematic`, one run a
+variant).
+
+=====================  =========  ==================================  ====================
+Variant                Carrier    Margin at 340 mV                    Full-scale amplitude
+=====================  =========  ==================================  ====================
+as built               2.454 GHz  1.470                               527 mV
+no C2                  2.615 GHz  1.526                               394 mV
+no C2, C1 1.5 times    2.515 GHz  none (codes 0 to 8 do not start)    196 mV
+=====================  =========  ==================================  ====================
+
+Without C2 the margin at 340 mV passes 1.5, but the loop gain falls so far that full scale reaches
+only 394 mV at ss_hot, under the 400 mV where the calibration aims, and the carrier rises by 160 MHz.
+Meeting the locked amplitude and margin rows that way would need about a third more tail current
+and a re-centred tank, that is, a new tail DAC, bank and pair layout, which we have not made. The
+design stays as built, and both rows stay unmet with their best figures (1.432 and 376.6 mV,
+extracted).
+
 Bank off-state Q of 7
 ---------------------
 
@@ -182,3 +207,42 @@ False carrier in the tuning prescan
 At ss_hot the prescan read 1.04 GHz at bank 3: the tank had grown only from the noise and was
 still below a microvolt at 60 ns, so the crossings were noise. Every prescan run now starts with a
 differential kick, and a bank whose swing stays under 100 mV in the window fails the bench.
+
+Carrier 21 MHz under the band's middle with the drawn assembly
+--------------------------------------------------------------
+
+Drawing the core's assembly (``yerva_core``) replaced the wire estimates CWSP and CWSN (10 fF a
+side) with the drawn source links and cut the tank estimates from 25 to 20 fF a side, which is
+what stays undrawn towards the coil pads, the detector and the buffer. The tank straps run outside
+the pair, because the VG replica fills its upper left corner, and the extraction puts 44.4 fF a
+side from each tank node to VSS in the assembly against 25.6 fF in the three leaf cells alone.
+The tank nodes thus carried about 14 fF a side more than before, and the source nodes about 4 fF
+less. At tt without mismatch the calibration stayed at code 5, and the carrier at bank 4 fell from
+2.4275 GHz (leaf cells and estimates) to 2.4205 GHz, 21 MHz under the middle of the band. The
+margin went from 1.751 to 1.739 and the amplitude from 406.5 to 403.9 mV, and the tuning run's
+best offset rose from 14.0 to 21.0 MHz (`signoff sim signoff/yerva.toml vco --corner tt --samples
+0` and `tune`, before and after).
+
+We re-centred on C2 as before, since it moves the carrier most for the least change in the divider.
+Its two plates went from 7.5 to 7.2 um, which raised the small-signal resonance at code 5 by
+9.5 MHz and lowered the margin there from 1.808 to 1.803 (`signoff sim signoff/yerva.toml
+nyquist --corner tt`). The calibrated carrier at tt is now 2.4329 GHz at code 6, and the best
+offset is 8.6 MHz. Silicon without the MIM extraction error (``mim_extraction``) should then land
+near 2.462 GHz, still 21 MHz inside the band's upper edge.
+
+With the assembly at every corner (``signoff run -j 6 signoff/yerva.toml``, CI's seed) the
+calibrated amplitude is 388.5 to 437.0 mV and the start-up margin 1.529 to 2.009, lowest at
+ss_hot. The bank 7 step at ss_hot moved from a margin of 1.472 to 1.458 in the same run, and the
+core-alone rows at ss_hot read 1.4341 (``core_margin_at_trip``) and 375.8 mV
+(``core_amplitude_at_margin``). These stay pending with their three recorded attempts.
+
+DAC weight fault refused by the assembly's LVS
+----------------------------------------------
+
+The planted fault ``dac_bit2_weight`` gave bit 2 the sinks of bit 1 in the schematic and in the
+layout script, but left bit 2's switches at their own size in the schematic. The layout script
+sizes the switches from the same bit list, so LVS found XSTP2 and XSTN2 at 8 um in the layout
+against 16 um in the schematic, and the fault's build (``make extracted``) stopped in
+``signoff run signoff/yerva.toml``. The patch now copies bit 1's switches with its sinks. A
+patched copy builds, and ``signoff sim signoff/yerva.toml tail --corner tt --samples 0`` misses
+``dac_monotonic`` at -1.169 against at least 0.5.

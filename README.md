@@ -34,7 +34,9 @@ with junction areas and estimated wire loads. Each range is over the five fixed-
 samples that sign-off runs at that corner, from `signoff run signoff/yerva.toml` (the sign-off run
 recorded in the closing notes, or `signoff sim signoff/yerva.toml vco --corner CORNER --samples 5`
 for one corner). `signoff/pending` lists every row and part that is not met or not built, with its
-reason, and `doc/verification.rst` keeps the runs that CI does not make.
+reason, and `doc/verification.rst` keeps the runs that CI does not make. The datasheet,
+`doc/datasheet.rst`, is the document to read first. It has every row at every corner with its source,
+typed by `make results` from a run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -48,6 +50,23 @@ reason, and `doc/verification.rst` keeps the runs that CI does not make.
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
 | tuning_coverage, best offset | at most 41.5 MHz | 14.0 MHz | 11.6 MHz | 4.6 MHz | 3.3 MHz |
 | calibrated code | | 5 to 6 | 10 to 11 | 7 to 8 | 1 to 2 |
+
+The table above is from the leaf cells with estimated wiring between them. With the drawn
+assembly (`yerva_core`) and C2 re-centred (`doc/failures.rst`), only tt without mismatch has been
+run so far (`signoff sim signoff/yerva.toml BENCH --corner tt --samples 0`); the other corners and
+the mismatch samples are still to be rerun on it.
+
+| Row at tt, no mismatch | Bench | Drawn assembly |
+|---|---|---|
+| amplitude | vco | 422.8 mV at code 6 |
+| main_band_typical | vco | 2.4329 GHz |
+| startup_margin | vco | 1.788 |
+| startup_time | vco | 0.289 us |
+| purity | vco | -77.7 dBc |
+| supply_current | vco | 6.77 mA |
+| tuning_coverage, best offset | tune | 8.6 MHz |
+| fullscale_single_pair | nyquist | 1 |
+| core margin at 340 and 400 mV | describing | 1.651 and 1.799 |
 
 The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
 search adds one code. At 125 C the core holds a margin of 1.5 only above about 390 mV at bank 4,
@@ -65,8 +84,9 @@ Three own rows are open, as `signoff/pending` says: the core alone reaches a mar
 above 340 mV at ss_hot, and at bank 7 at ss_hot the calibrated margin is 1.472.
 
 The drawn core is signed off by `signoff run signoff/core.toml`: zero DRC errors, LVS matches on
-all three cells, and its row on the core alone (margin 1.543 to 2.022 at 400 mV) is met but held
-open because its bench needs the undrawn blocks. `doc/layout.png` shows the three cells.
+all four cells (the three leaves and their assembly, `yerva_core`), and its row on the core alone
+(margin 1.543 to 2.022 at 400 mV) is met but held open because its bench needs the undrawn blocks.
+`doc/layout.png` shows the assembly.
 
 ![core layout](doc/layout.png)
 
@@ -79,7 +99,9 @@ open because its bench needs the undrawn blocks. `doc/layout.png` shows the thre
 | Magic, Netgen, KLayout | the core's layout (Magic Tcl with the kit's generators), its extraction, and signoff's DRC and LVS |
 | Icarus Verilog 13 | the RTL testbench |
 | Yosys with read_slang | synthesis of the calibration logic for the whole-circuit run |
-| Python 3.11, numpy, pytest | benches, measurements and tests |
+| OpenROAD-flow-scripts at `$FLOW_HOME` | the calibration logic from RTL to a routed sky130hd block, with its own OpenROAD and Yosys (`make flow`) |
+| Python 3.11, numpy, pytest, pyyaml | benches, measurements, the model and tests; pyyaml for the flow's stage scripts |
+| matplotlib | the datasheet's plots (`make plots`), outside CI, so `.ci/run` does not install it |
 
 The kit is sky130A under `$PDK_ROOT`. `.ci/run` checks for these tools and installs the Python
 packages.
@@ -97,6 +119,14 @@ make crossings   # the same, at the crossings of the specification's ranges
 `make nyquist`, `make tune`, `make trip`, `make describing`, `make buffer`, `make bank` and
 `make tail` run one bench at tt; `make stress` and `make cm_kick` at ff_cold; `make bank_step` at
 ss_hot. `make layout-png` redraws `doc/layout.png`.
+
+```
+make model-table  # the model bench at the four corners, then types tb/model_amplitude.txt
+make logic-bench  # the calibration logic in Icarus against that table
+make reset-test   # the RTL and its synthesised gates through reset
+make flow         # the logic through the stock OpenROAD flow, prints slack and violations
+make flow-png     # redraws doc/flow.png from the routed block
+```
 
 ## Ports of yerva_vco
 
@@ -124,15 +154,61 @@ ss_hot. `make layout-png` redraws `doc/layout.png`.
 | `yerva_buffer` | source followers to OUTP and OUTN |
 | `yerva_drivers` | inverters between the logic and the analog, and the comparator clock gate |
 | `yerva_cal_logic` | bridges and the gates of `rtl/yerva_cal.sv`, written at build time by `rtl/gates.py` into `build/rtl/` |
+| `yerva_core` | the pair, tail DAC and bank placed and wired (layout only, no devices of its own) |
 | `yerva_vco` | top level: the 32 / 8 um IBIAS diode and its copy NB, wire estimates and supply decap |
+
+## Model
+
+`yerva/model.py` predicts the calibrated code and amplitude, and the carrier at any bank code, from
+the tank (coil, bank capacitance and Q per code, the other loads), the core's describing function
+between the codes it was run at, the detector's gain and the comparator's trip. The `model` bench
+fits those parameters from block runs of its own at the corner (the loaded tank's .ac, the bank,
+tail and trip decks and describing transients of the extracted core), runs the whole circuit once
+and prints the model's amplitude against the transistors' (`model_agreement`). Its phase-noise
+figure is a Leeson estimate from .noise of the core at the calibrated code, not a simulation of
+phase noise. `make model-table` writes the model's amplitude against code at the four corners into
+`tb/model_amplitude.txt`, which is generated and committed for the logic bench.
+
+## Calibration logic
+
+`rtl/yerva_cal.sv` is the search. `tb/yerva_cal_model_tb.sv` runs it against the model's table at
+every corner and against the cases in `tests/cases/` (search order, three-cycle dwell, trip plus one,
+saturation and FAIL, BANK sampled at each rising EN, EN and RST_N mid-search, a trip at code 0 and
+an amplitude that falls again near full scale), and prints its failures (`logic_bench`).
+`tb/yerva_cal_reset_tb.sv` runs the RTL and its synthesised gates through reset and counts unknown
+outputs (`logic_reset`). `flow/run.py` takes the RTL through the stock OpenROAD flow on sky130hd at
+40 MHz with a 5% derate and reports the routed slack at the kit's slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners. The kit has no 125 °C Liberty for sky130hd, so the slow corner is
+100 °C. The flow's own `make lvs` fails as installed and is not used. `doc/flow.png` shows the
+routed block.
+
+![routed calibration logic](doc/flow.png)
 
 ## Layout
 
-`layout/core.tcl` draws the three core cells with the kit's Magic generators (`make layout`).
-`make extracted` extracts them with `signoff extract` and merges each device's parallel fingers
-(`layout/merge_fingers.py`), because Magic extracts every finger as a transistor of its own and
-the whole-circuit run was then many times slower. `signoff/yerva.toml` and `signoff/core.toml`
-simulate the merged netlists. The GDS and the netlists are built, never committed.
+`layout/core.tcl` draws the three core cells with the kit's Magic generators and then places them
+in `yerva_core` (`make layout`). The pair sits on the differential centre line with the tail DAC
+below it, cascodes facing the pair's sources, and the bank above it, turned over so that its plates
+face the pair. Each tank node leaves the pair's upper strap at its outer end and runs on a 4 um
+met5 strap outside the pair, clear of the VG replica, to the bank's strap. SP and SN drop on met3
+from the pair's outer source lanes to the ends of the cascode drain bands. VDD, VSS and IBIAS run
+on trunks left of the cells. The assembly reads the leaf cells' GDS read-only, so each leaf is
+written exactly as its own Magic run drew it.
+
+| Port of `yerva_core` | Layer | Net |
+|---|---|---|
+| TANKP, TANKN | met5 | tank straps, to the coil pads, detector and buffer |
+| IBIAS | met4 | the pair's replica and the tail's reference |
+| TAILON, D0 to D3 | met4 | tail DAC controls, on the tail's own port metal |
+| B0 to B2 | met2 | bank controls, on the bank's own port metal |
+| VDD, VSS | met3 | supply trunks |
+
+`make extracted` extracts all four cells with `signoff extract` and merges each device's parallel
+fingers (`layout/merge_fingers.py`), because Magic extracts every finger as a transistor of its
+own and the whole-circuit run was then many times slower. The assembly's netlist is flat, and a
+merged device there takes its schematic path as its name (`XTAIL_XCP`). The whole IP instantiates
+`yerva_core`, and the block benches keep the leaf cells. The GDS and the netlists are built, never
+committed.
 
 ## CI budget
 
@@ -159,6 +235,9 @@ faults check reuses the spec's results. On 2 cores it should take about four tim
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, to read first. `make results` types its tables (`doc/results.rst`,
+  `doc/main_figures.inc`, `doc/stress.inc`) from `SIGNOFF_RUN` (default `build/signoff/yerva/spec`), and
+  `make plots` draws its plots from `SIGNOFF_RUN` and `MODEL_RUNS` (default `build/model-table`).
 - `doc/design_review.rst`: the review findings, the fixes and the runs that cover them.
 - `doc/failures.rst`: design failures, their causes and fixes, and the attempts at open rows.
 - `doc/verification.rst`: the mismatch and crossing runs outside CI, and the tables that the
