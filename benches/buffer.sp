@@ -15,7 +15,7 @@ rsrcp drvp tankp 245
 rsrcn drvn tankn 245
 
 * BUFFER AND LOAD
-xbuf tankp tankn outp outn nb vdd 0 yerva_buffer
+xbuf tankp tankn outp outn nb vdd vdd 0 yerva_buffer
 vbias09 bias09src 0 0.9
 rbias09 bias09src bias09 1k
 xmixer outp outn bias09 0 yerva_mixer_lo

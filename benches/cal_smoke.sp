@@ -32,8 +32,8 @@ XTP decide trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 * LOGIC AND DRIVERS
 XCAL clk rst_n en bank2 bank1 bank0 l_decide l_tailon l_d0 l_d1 l_d2 l_d3 l_b0 l_b1 l_b2 l_clken
 + code3 code2 code1 code0 done fail vdd 0 yerva_cal_logic
-XDRV l_tailon l_d0 l_d1 l_d2 l_d3 l_b0 l_b1 l_b2 l_clken clk decide
-+ tailon d0 d1 d2 d3 b0 b1 b2 clkc l_decide vdd 0 yerva_drivers
+XDRV l_tailon l_d0 l_d1 l_d2 l_d3 l_b0 l_b1 l_b2 l_clken clk decide en rst_n
++ tailon d0 d1 d2 d3 b0 b1 b2 clkc l_decide biason vdd 0 yerva_drivers
 
 * LOADS
 * Switch gates of the tail DAC (200 um), the bank (100 um) and the comparator clock (10 um).

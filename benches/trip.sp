@@ -35,8 +35,8 @@ XCKN clkc clk_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 XCKP clkc clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * DEVICES UNDER TEST
-XDET tankp tankn refp refn det rep refpo refno nb vdd_det 0 yerva_peak_detector
-XCMP det rep refpo refno clkc decide vdd_cmp 0 yerva_comparator
+XDET tankp tankn refp refn det rep refpo refno nb vdd_det vdd_det 0 yerva_peak_detector
+XCMP det rep refpo refno clkc vdd_cmp decide vdd_cmp 0 yerva_comparator
 
 * DECIDE LOAD
 XLN decide_b decide 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt yerva_comparator DET REP REFPO REFNO CLKC DECIDE VDD VSS
+.subckt yerva_comparator DET REP REFPO REFNO CLKC ON DECIDE VDD VSS
 
 * CLOCK BUFFER
 XBN1 CLKB CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ small load on the clock driver
@@ -11,7 +11,8 @@ XBP2 CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 * DET - REP = REFPO - REFNO, whatever the device law, and no tail has to match another. The tail is a
 * resistor because the block has no bias pin. The static preamplifier also keeps the latch kickback off
 * the detector filters, which otherwise rectify it into a shift of several millivolts.
-XRT CT VSS VSS sky130_fd_pr__res_high_po w=1.41 l=54 mult=1                                            $ 12.5 kohm, about 40 uA at tt
+XRT CT CS VSS sky130_fd_pr__res_high_po w=1.41 l=54 mult=1                                             $ 12.5 kohm, about 40 uA at tt
+XTS CS ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ power-down switch, about 150 ohm on, 1% of the tail
 XM1 XP DET CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6           $ 64 um2 for 0.45 mV offset
 XM2 XQ REP CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6           $ matches XM1
 XM3 XQ REFPO CT VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6         $ matches XM1

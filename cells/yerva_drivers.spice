@@ -1,11 +1,24 @@
-.subckt yerva_drivers L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L_B1 L_B2 L_CLKEN CLK DECIDE
-+ TAILON D0 D1 D2 D3 B0 B1 B2 CLKC L_DECIDE VDD VSS
+.subckt yerva_drivers L_TAILON L_D0 L_D1 L_D2 L_D3 L_B0 L_B1 L_B2 L_CLKEN CLK DECIDE EN RST_N
++ TAILON D0 D1 D2 D3 B0 B1 B2 CLKC L_DECIDE BIASON VDD VSS
 
 * TAIL ENABLE
 XTN1 TAILB L_TAILON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ drives the final stage's 56 um of gate
 XTP1 TAILB L_TAILON VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 2.5 times the nfet for equal edges
 XTN2 TAILON TAILB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74    $ 0.4 pF of switch gates
 XTP2 TAILON TAILB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9    $ matches the nfet's edge
+
+* BIAS ENABLE
+* BIASON = L_TAILON | (EN & RST_N). The bias turns on at the EN pin, three clock cycles ahead of the
+* tail, so the detector has settled before the first comparison. It stays on while the tail is on,
+* so a short low on EN cannot starve a running search.
+XEN1 BIASOFF L_TAILON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ AOI21, light load
+XEN2 BIASOFF EN ENM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ series pair, twice the width
+XEN3 ENM RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ series pair, twice the width
+XEP1 BIASOFF L_TAILON ENP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ in series with the parallel pair
+XEP2 ENP EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58                $ either pulls up alone
+XEP3 ENP RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ either pulls up alone
+XEN4 BIASON BIASOFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives some 50 um of switch gates
+XEP4 BIASON BIASOFF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 2.5 times the nfet for equal edges
 
 * DAC BITS
 * Each bit is ANDed with the tail enable, so no DAC switch conducts while the tail is off.

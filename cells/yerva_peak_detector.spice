@@ -1,4 +1,4 @@
-.subckt yerva_peak_detector TANKP TANKN REFP REFN DET REP REFPO REFNO NB VDD VSS
+.subckt yerva_peak_detector TANKP TANKN REFP REFN DET REP REFPO REFNO NB ON VDD VSS
 
 * TANK COUPLING
 * The detector gates are AC coupled and biased from REFN, like the replica gate, so DET, REP, REFPO and
@@ -44,11 +44,16 @@ XMN7 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=
 XMN8 VDD REFN SN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ REFN unit
 
 * SINKS
-XSD SD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA, 5 uA a device keeps the detector pair near weak inversion
-XSR SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA, six fingers for matching
-XSP SP NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
-XSN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
-
+* Each sink is cut at its drain while ON is low. NB stays biased, so the sinks' gates never move and
+* an enable kicks NB only by the sinks' own channel charge, which XCNB takes within some 20 ns.
+XSD DD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 10 uA, 5 uA a device keeps the detector pair near weak inversion
+XSR DR NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA, six fingers for matching
+XSP DP NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
+XSN DN NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32    $ 60 uA
+XWD SD ON DD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ power-down switch, under 1 fF on the hold node
+XWR SR ON DR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ as XWD, so the replica sees the same switch
+XWP SP ON DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ as XWD
+XWN SN ON DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ as XWD
 * OUTPUT FILTERS
 XRFD SD DET VSS sky130_fd_pr__res_high_po w=0.69 l=9.48 mult=1           $ 5 kohm, settles within 25 ns with the detector's own 5 kohm
 XRFR SR REP VSS sky130_fd_pr__res_high_po w=0.69 l=9.48 mult=1           $ matches XRFD

@@ -182,11 +182,23 @@ Further rules:
 Power-down
 ----------
 
-With EN low the logic switches the tail DAC off, so the core stops oscillating. The bias copy NB,
-the peak detector, the comparator's preamplifier and the output buffer stay biased in this release,
-so the IP does not yet fall to leakage, and no bench measures the disabled current or the output
-levels while disabled (``power_down`` in ``signoff/pending``). The next rising EN starts a full
-calibration, so the calibrated code is never carried over a power-down.
+The bias enable BIASON is high while EN and RST_N are both high or while the logic holds the tail
+on. It rises at the EN pin, 50 to 75 ns ahead of the tail, so the detector has settled before the
+first decision, and it stays high until the tail is off, so a short low on EN never starves a
+running search. With BIASON low the detector's and the buffer's sinks and the comparator's
+preamplifier are cut at their drains, and OUTP and OUTN are pulled to VDD, where the followers carry
+no current and the mixer's LO gates see a defined level. The logic holds CODE, DONE and FAIL low
+in reset and while disabled.
+
+IBIAS, its two copies (NB for the detector, NBB for the buffer) and the core's own mirrors stay
+biased while EN is low. Their gates hold some 13 pF, and cutting them, or cutting the core's mirrors
+at their drains, disturbs IBIAS for some 0.6 us after an enable, which moves the search by several
+codes (``doc/failures.rst``). The IP therefore draws about 0.48 mA with EN low, not leakage alone,
+and ``disabled_current`` (10 uA at most) is open in ``signoff/pending``. IBIAS keeps sinking the
+10 uA of its source.
+
+The next rising EN starts a full calibration, so the calibrated code is never carried over a
+power-down.
 
 Main figures
 ------------

@@ -246,3 +246,37 @@ against 16 um in the schematic, and the fault's build (``make extracted``) stopp
 ``signoff run signoff/yerva.toml``. The patch now copies bit 1's switches with its sinks. A
 patched copy builds, and ``signoff sim signoff/yerva.toml tail --corner tt --samples 0`` misses
 ``dac_monotonic`` at -1.169 against at least 0.5.
+
+Power-down that cut the bias
+----------------------------
+
+With EN low the IP drew some 2.4 mA, because only the tail's switches followed the logic. We tried
+three ways of taking the whole IP down to leakage, each on the transistors at tt without mismatch,
+and each broke the calibration for the reason that design review B5 gives.
+
+- Cut IBIAS at the pin and pull the mirrors' gate line to VSS. The line holds some 13 pF of mirror
+  gate (the slope of its rise at 10 uA), so after an enable IBIAS alone took 0.6 us to reach its
+  0.668 V rest (``signoff sim signoff/yerva.toml disabled --corner tt`` with the line probed). A
+  start-up kick from a PMOS, timed by an RC one-shot, brought it there within 100 ns, but overshot
+  by 0.1 V and took some 400 ns more to settle, which holds the tail current tens of per cent high
+  through the first codes.
+- Keep the reference diode on IBIAS and cut each of the core's mirrors at its drain with TAILON (a
+  4 um switch in XMRS's drain in the tail DAC and one in XMB1's drain in the pair's VG replica, drawn
+  and LVS clean in a trial layout that was not kept). With the switch off the mirror sits in triode with its
+  channel full, and at the enable its drain jumps and its channel charge pushes IBIAS up by about
+  75 mV. The tail current at code 0 was 68% high 75 ns after TAILON, 26% at 225 ns and 2% at 600 ns
+  (the extracted tail DAC and pair stepped in a transient, tt and ff_cold alike), against one code
+  every 75 ns in the search.
+- Cut the detector's bias copy at XMBN's drain with the bias enable on the EN pin, three cycles
+  ahead of the tail, and run the copy at 50 uA so that NB settles within 50 ns. XMBN, five times
+  the reference's area, then kicked IBIAS in the same way, and the search tripped two codes early:
+  code 4 and 374.9 mV against code 6 and 422.8 mV before (``signoff sim signoff/yerva.toml vco
+  --corner tt --samples 0``, both). With XMBN at the reference's size and no fast copy the trip came
+  at code 5 (399.1 mV), and while NB rose the replica output REP fell up to 0.14 V ahead of DET,
+  through the comparison window of code 1.
+
+The release therefore keeps IBIAS, its copies and the core's mirrors biased while EN is low, and
+cuts only the detector's and the buffer's sinks and the comparator's preamp at their drains, where
+the kick lands on NB and its own diode instead of IBIAS. That leaves some 0.48 mA (``disabled``,
+tt), and ``disabled_current`` stays open. A fast bias that reaches 1% of its rest within one code,
+or a start-up wait in the logic ahead of the search, is needed to meet it.

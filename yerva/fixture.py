@@ -16,6 +16,7 @@ KICK_EDGE = 10e-12
 KICK_WIDTH = 10e-12
 NOISE_STEP = 100e-12             # each step is a breakpoint, so never finer
 NOISE_DELAY = 37e-12             # keeps the noise breakpoints off the clock edges
+CHECK = ("xbank", "vbk")         # mismatch-only DC level, defined while the IP is disabled
 
 
 class SimulationError(RuntimeError):
@@ -211,7 +212,9 @@ VMIX mixsrc 0 0.9
 RMIX mixsrc mixbias 1k
 
 * REFERENCES
-IIB vsup ibias 10u
+* IBIAS comes from a supply of its own, so that VSUP carries the VDD pin's current alone.
+VIBS ibsup 0 {{vdd}}
+IIB ibsup ibias 10u
 VRP vsup refp_s {vdd - refp:.4f}
 RRP refp_s refp 1k
 VRN vsup refn_s {vdd - refn:.4f}

@@ -110,7 +110,7 @@ def static_deck(env, vdd, runs):
     deck starts from (tail off, code 0, bank 0), and prints the mismatch check there.
     """
     vco = fixture.sense_copy(env["dir"], env["netlist"])
-    check = fixture.core_node(env["netlist"], "xpair", "vg")
+    check = fixture.core_node(env["netlist"], *fixture.CHECK)
     body = fixture.bench(vdd, logic="static", bank=4, tail_on=False, code=0, vco=vco)
     if any(held for *_, held in runs):
         body += _pin_hold()

@@ -9,7 +9,7 @@ SPAN = 1.8e-6                    # enable edge to the end of a calibration's rec
 WINDOW = 300e-9
 TARGET = 0.400
 TOLERANCE = 0.15
-CHECK = ("xpair", "vg")         # mismatch-only DC level printed by every deck of one run
+CHECK = fixture.CHECK
 CHECK_TOLERANCE = 50e-6
 
 CODE_PINS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)"]
