@@ -260,8 +260,9 @@ cases by hand and in small decks of its own.
      - If the bias chain were cut while EN is low, the long IBIAS mirrors would take 250 to 500 ns to
        settle after enable, past the first codes' decisions.
      - high
-     - Not so in this design: IBIAS, the tail's reference and VG run while EN is low, and only the
-       tail's switches follow TAILON. Power-down must keep it so.
+     - IBIAS, its copies, the tail's reference and VG run while EN is low. Power-down cuts only the
+       detector's and the buffer's sinks and the comparator's preamp, and three attempts that cut
+       the bias as well moved the search by up to two codes (``doc/failures.rst``).
      - ``vco`` at every corner: the calibrated codes equal those of the static-code runs.
    * - B6
      - With bulks at VSS the comparator's inputs drop by 87 to 186 mV, which may starve an NMOS

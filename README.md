@@ -134,8 +134,8 @@ make flow-png     # redraws doc/flow.png from the routed block
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | TANKP, TANKN | analog | coil terminals; the coil's centre tap goes to VDD |
-| OUTP, OUTN | analog out | buffered LO to the mixer, 1 mA a side |
-| IBIAS | analog in | 10 uA reference current into a diode to VSS |
+| OUTP, OUTN | analog out | buffered LO to the mixer, 1 mA a side; held at VDD while disabled |
+| IBIAS | analog in | 10 uA reference current into a diode to VSS, sunk also while EN is low |
 | REFP, REFN | analog in | REFN = VDD - 0.150 V, REFP = REFN + 0.105 V, through up to 1 kohm |
 | CLK | digital in | 40 MHz, 1.8 V CMOS |
 | RST_N, EN | digital in | asynchronous reset; a rising EN, or EN high when reset is released, starts a calibration |
@@ -152,10 +152,10 @@ make flow-png     # redraws doc/flow.png from the routed block
 | `yerva_peak_detector` | full-wave follower detector, replica and reference followers, RC filters |
 | `yerva_comparator` | preamplifier with two input pairs, StrongARM latch, SR latch |
 | `yerva_buffer` | source followers to OUTP and OUTN |
-| `yerva_drivers` | inverters between the logic and the analog, and the comparator clock gate |
+| `yerva_drivers` | inverters between the logic and the analog, the comparator clock gate and the bias enable |
 | `yerva_cal_logic` | bridges and the gates of `rtl/yerva_cal.sv`, written at build time by `rtl/gates.py` into `build/rtl/` |
 | `yerva_core` | the pair, tail DAC and bank placed and wired (layout only, no devices of its own) |
-| `yerva_vco` | top level: the 32 / 8 um IBIAS diode and its copy NB, wire estimates and supply decap |
+| `yerva_vco` | top level: the 32 / 8 um IBIAS diode, its copies NB (detector) and NBB (buffer), wire estimates and supply decap |
 
 ## Model
 
