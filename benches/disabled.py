@@ -48,7 +48,7 @@ def main():
     vdd = env["vdd"]
     body = fixture.bench(vdd, logic="gates", bank=4, enable=[(RISE, 1), (FALL, 0)])
     control = f"""
-option numdgt=9
+option numdgt=12
 save v(outp) v(outn) v(vss) vsup#branch
 option klu
 option reltol=5e-4

@@ -29,7 +29,7 @@ def main():
         f"tran 5p {STOP:g} {STOP - RECORD:g} 5p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=10",
         "wrdata stress.txt " + " ".join(names + supply),
     ])
     fixture.run(env["dir"], "stress", fixture.deck("yerva device stress", body, control, vdd))

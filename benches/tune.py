@@ -20,7 +20,7 @@ def prescan(env, sigma):
     # The kick starts every bank code within the run. From the noise alone a code with little
     # margin was still below a microvolt at 60 ns, and its crossings gave a false carrier.
     body = fixture.bench(vdd, logic="static", tail_on=False, code=0, noise_sigma=sigma, kick=True)
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "option klu"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "option klu"]
     for bank in range(8):
         control += [
             loop.control_levels(PRESCAN_CODE, bank, True, vdd),

@@ -19,6 +19,9 @@ XEP2 ENP EN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=1
 XEP3 ENP RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ either pulls up alone
 XEN4 BIASON BIASOFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives some 50 um of switch gates
 XEP4 BIASON BIASOFF VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 2.5 times the nfet for equal edges
+* The switches' gates couple the outputs' and the detector's ripple into BIASON, which then rose
+* 9 mV above the supply at ff_cold. The capacitor holds it to VDD at the carrier.
+XCBON BIASON VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * DAC BITS
 * Each bit is ANDed with the tail enable, so no DAC switch conducts while the tail is off.

@@ -280,3 +280,20 @@ cuts only the detector's and the buffer's sinks and the comparator's preamp at t
 the kick lands on NB and its own diode instead of IBIAS. That leaves some 0.48 mA (``disabled``,
 tt), and ``disabled_current`` stays open. A fast bias that reaches 1% of its rest within one code,
 or a start-up wait in the logic ahead of the search, is needed to meet it.
+
+Bias enable above the supply
+----------------------------
+
+The power-down switches put some 50 um of gate on BIASON, and their drains carry the buffer's output
+swing and the detector's ripple. At ff_cold that coupling lifted BIASON 9 mV above the on-chip
+supply's peak, so ``device_stress`` read 1.0028 (``signoff run -j 6 signoff/yerva.toml``). A
+0.8 pF MIM from BIASON to VDD holds it to the supply at the carrier, and the row reads 0.9994 again
+(``signoff sim signoff/yerva.toml stress --corner ff_cold --samples 0``).
+
+Repeated time in a whole-circuit record
+---------------------------------------
+
+In the same sign-off run the vco bench stopped at ss_hot sample 4 because two lines of its record
+had the same time. ngspice took two points under a femtosecond apart at a breakpoint near 1.063 us,
+and ``wrdata`` printed both as 1.062700000e-06 at nine digits, which the reader refuses as it
+should. The transient records now print twelve digits.

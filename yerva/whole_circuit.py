@@ -45,7 +45,7 @@ def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
     # The check is read from the transient's own operating point, the state that the static decks
     # solve first.
     control = f"""
-option numdgt=9
+option numdgt=12
 save {' '.join(saved)}
 option klu
 * Each time point is solved to half the default reltol. At the default, ngspice stalled ("Timestep
