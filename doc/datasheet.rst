@@ -193,9 +193,10 @@ in reset and while disabled.
 IBIAS, its two copies (NB for the detector, NBB for the buffer) and the core's own mirrors stay
 biased while EN is low. Their gates hold some 13 pF, and cutting them, or cutting the core's mirrors
 at their drains, disturbs IBIAS for some 0.6 us after an enable, which moves the search by several
-codes (``doc/failures.rst``). The IP therefore draws about 0.48 mA with EN low, not leakage alone,
-and ``disabled_current`` (10 uA at most) is open in ``signoff/pending``. IBIAS keeps sinking the
-10 uA of its source.
+codes (``doc/failures.rst``). The IP therefore draws 477 to 528 uA with EN low (``disabled`` in
+``signoff run signoff/yerva.toml``, tt and ff_cold at -40, 27 and 125 C), not leakage alone, and
+``disabled_current`` (10 uA at most) is open in ``signoff/pending``. IBIAS keeps sinking the 10 uA
+of its source.
 
 The next rising EN starts a full calibration, so the calibrated code is never carried over a
 power-down.
@@ -312,8 +313,8 @@ Plots
 
 ``make plots`` draws the four plots below with ``doc/plots.py`` from a sign-off run and the model
 runs. Each plot names its run folders, the command that made them and the corners that it shows
-under the axes. The committed plots are drawn from ``signoff run -j 6 signoff/yerva.toml`` at
-every corner, with the model runs of that same run (``make plots MODEL_RUNS=build/signoff/yerva/spec``).
+under the axes. The committed plots are drawn from ``signoff run signoff/yerva.toml`` at every
+corner, with the model runs of ``make model-table`` (``make plots``, whose default these are).
 
 .. figure:: amplitude.png
    :alt: steady amplitude against DAC code at four corners

@@ -28,64 +28,64 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
 
 ## Results
 
-The core (pair, tail DAC and bank) is drawn, and every figure below is simulated on its extracted
-netlist (capacitance only, Magic's, with parallel fingers merged); the other blocks are schematics
-with junction areas and estimated wire loads. Each range is over the five fixed-seed mismatch
-samples that sign-off runs at that corner, from `signoff run signoff/yerva.toml` (the sign-off run
-recorded in the closing notes, or `signoff sim signoff/yerva.toml vco --corner CORNER --samples 5`
-for one corner). `signoff/pending` lists every row and part that is not met or not built, with its
-reason, and `doc/verification.rst` keeps the runs that CI does not make. The datasheet,
-`doc/datasheet.rst`, is the document to read first. It has every row at every corner with its source,
-typed by `make results` from a run.
+The core (pair, tail DAC and bank, placed and wired as `yerva_core`) is drawn, and every figure
+below is simulated on its extracted netlist (capacitance only, Magic's, with parallel fingers
+merged); the detector, comparator, buffer, drivers and top level are schematics with junction areas
+and estimated wire loads. Each range is over the five fixed-seed mismatch samples that sign-off
+runs at that corner, all from one run of `signoff run signoff/yerva.toml` on 8 cores (verdict OPEN).
+`signoff/pending` lists every row that is not met, with its reason, and `doc/verification.rst`
+keeps the runs that CI does not make. The datasheet, `doc/datasheet.rst`, is the document to read
+first. It has every row at every corner with its source, typed by `make results` from that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 340 to 460 mV | 404.5 to 429.3 mV | 396.2 to 417.0 mV | 382.1 to 401.7 mV | 411.5 to 439.2 mV |
-| startup_time | at most 1.5 us | 0.289 us | 0.663 us | 0.439 to 0.513 us | 0.075 us |
-| purity | at most -40 dBc | -77.3 dBc | -78.0 dBc | -78.3 dBc | -76.1 dBc |
-| main_band_typical | 2.400 to 2.483 GHz | 2.4276 to 2.4302 GHz | | | |
-| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3233 to 2.3258 GHz | 2.3368 to 2.3393 GHz | 2.5360 to 2.5405 GHz |
-| supply_current | at most 12 mA | 6.59 to 6.72 mA | | | |
-| startup_margin | at least 1.5 | 1.746 to 1.800 | 1.517 to 1.554 | 1.811 to 1.856 | 1.942 to 2.013 |
+| amplitude | 340 to 460 mV | 396.9 to 424.0 mV | 402.2 to 423.7 mV | 388.6 to 396.9 mV | 404.0 to 435.2 mV |
+| startup_time | at most 1.5 us | 0.289 us | 0.664 to 0.739 us | 0.513 us | 0.075 to 0.077 us |
+| purity | at most -40 dBc | -77.3 dBc | -77.9 dBc | -78.2 dBc | -76.1 dBc |
+| main_band_typical | 2.400 to 2.483 GHz | 2.4306 to 2.4337 GHz | | | |
+| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3289 to 2.3313 GHz | 2.3428 to 2.3440 GHz | 2.5379 to 2.5430 GHz |
+| supply_current | at most 12 mA | 6.51 to 6.84 mA | | | |
+| startup_margin | at least 1.5 | 1.728 to 1.787 | 1.526 to 1.562 | 1.822 to 1.841 | 1.920 to 1.998 |
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
-| tuning_coverage, best offset | at most 41.5 MHz | 14.0 MHz | 11.6 MHz | 4.6 MHz | 3.3 MHz |
-| calibrated code | | 5 to 6 | 10 to 11 | 7 to 8 | 1 to 2 |
+| tuning_coverage, best offset | at most 41.5 MHz | 8.2 MHz | 6.8 MHz | 12.3 MHz | 8.3 MHz |
+| model_agreement | at most 10% | 1.28% | 4.08% | 1.39% | 2.15% |
+| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.0 | -109.6 | -110.7 | -110.4 |
+| disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 483.7 to 528.1 uA |
+| calibrated code | | 5 to 6 | 11 to 12 | 8 | 2 to 3 |
 
-The table above is from the leaf cells with estimated wiring between them. With the drawn
-assembly (`yerva_core`) and C2 re-centred (`doc/failures.rst`), only tt without mismatch has been
-run so far (`signoff sim signoff/yerva.toml BENCH --corner tt --samples 0`); the other corners and
-the mismatch samples are still to be rerun on it.
-
-| Row at tt, no mismatch | Bench | Drawn assembly |
-|---|---|---|
-| amplitude | vco | 422.8 mV at code 6 |
-| main_band_typical | vco | 2.4329 GHz |
-| startup_margin | vco | 1.788 |
-| startup_time | vco | 0.289 us |
-| purity | vco | -77.7 dBc |
-| supply_current | vco | 6.77 mA |
-| tuning_coverage, best offset | tune | 8.6 MHz |
-| fullscale_single_pair | nyquist | 1 |
-| core margin at 340 and 400 mV | describing | 1.651 and 1.799 |
+The logic rows are met in the same run: `logic_bench` and `logic_reset` give 0 failures and 0
+unknown outputs, and the routed calibration logic has 0.631 ns of slack at the slow corner, 0.157 ns
+at the fast corner and no violations. `disabled_current` runs at tt and ff_cold at -40, 27 and
+125 C. The phase-noise row is a stretch row and prints a Leeson estimate of the model, not a
+simulation of phase noise.
 
 The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
-search adds one code. At 125 C the core holds a margin of 1.5 only above about 390 mV at bank 4,
+search adds one code. At 125 C the core holds a margin of 1.5 only above about 378 mV at bank 4,
 which sets that aim (`doc/design_review.rst`, A1 and B1). `tuning_coverage` is after calibration:
-a prescan picks the bank code nearest 2441.5 MHz (bank 4 at tt, 1 at ss_hot, 2 at ss_cold, 7 at
+a prescan picks the bank code nearest 2441.5 MHz (bank 4 at tt, 1 at ss_hot and ss_cold, 7 at
 ff_cold) and the whole circuit then calibrates there from an EN edge.
 
+With EN low, the detector's and the buffer's sinks and the comparator's preamplifier are cut and
+OUTP and OUTN sit at VDD (`disabled_outputs` met at every point). IBIAS, its copies and the core's
+own mirrors stay biased, because cutting them disturbed IBIAS for some 0.6 us after each enable
+and moved the search by up to two codes, so the disabled IP still draws about 0.5 mA
+(`doc/failures.rst`, three attempts).
+
 Own rows that the design keeps (all in `signoff/yerva.toml`) include the common mode (no
-right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.057 of
+right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.056 of
 its start at ff_cold), the bank's Q (at least 38.7 at ss_hot), the tail current sigma (0.59% over
-30 samples at tt), the cascodes' and sinks' headroom, the device stress at the largest calibrated
-swing (0.9994 of the supply at ff_cold), bank code 0 at ff_cold (424.7 mV, margin 2.12) and a BANK
-step after DONE at ss_hot (the bank holds, and the second calibration at bank 7 gives 411.8 mV).
-Three own rows are open, as `signoff/pending` says: the core alone reaches a margin of 1.5 only
-above 340 mV at ss_hot, and at bank 7 at ss_hot the calibrated margin is 1.472.
+30 samples at tt), the DAC's smallest step (0.970 of a mean step), the cascodes' and sinks'
+headroom, the device stress at the largest calibrated swing (0.9994 of the supply at ff_cold), bank
+code 0 at ff_cold (414.2 mV, margin 2.086) and a BANK step after DONE at ss_hot (the bank holds, and
+the second calibration at bank 7 gives 417.9 mV). Four own rows are open, as `signoff/pending`
+says: the core alone reaches a margin of 1.5 only above 340 mV at ss_hot (1.4315 there, and 377.6
+mV where it reaches 1.5), at bank 7 at ss_hot the calibrated margin is 1.478, and the disabled
+current.
 
 The drawn core is signed off by `signoff run signoff/core.toml`: zero DRC errors, LVS matches on
 all four cells (the three leaves and their assembly, `yerva_core`), and its row on the core alone
-(margin 1.543 to 2.022 at 400 mV) is met but held open because its bench needs the undrawn blocks.
+(margin 1.540 to 2.017 at 400 mV, `signoff run signoff/core.toml`) is met but held open because its
+bench needs the undrawn blocks. That run took 2 min 28 s on 8 cores.
 `doc/layout.png` shows the assembly.
 
 ![core layout](doc/layout.png)
@@ -212,26 +212,28 @@ committed.
 
 ## CI budget
 
-`make test` runs `signoff run` on `signoff/yerva.toml` and then on `signoff/core.toml`. CPU
-times are one run at tt on this machine with the extracted core; other corners take up to about
-1.5 times as long.
+`make test` runs `signoff run` on `signoff/yerva.toml` and then on `signoff/core.toml`. The table
+counts every run of `signoff run signoff/yerva.toml` on 8 cores (eight workers, the default) from
+the times of its run folders; CPU is the sum of the runs' wall times, with all eight cores busy.
 
-| Bench | Runs | CPU a run | CPU in all |
+| Bench | Runs | Time a run | CPU in all |
 |---|---|---|---|
-| vco (whole circuit, then .ac) | 4 corners x 5 samples = 20 | 4.5 min | 90 min |
-| tune (prescan, then 1 or 2 calibrations) | 4 | 6 to 9 min | 30 min |
-| vco_bank0, bank_step | 1 each | 4.5 and 6 min | 10.5 min |
-| trip | 4 corners x 5 samples = 20 | 0.6 min | 12 min |
-| describing (both configurations) | 4 + 3 | 1.5 min | 10.5 min |
-| nyquist | 4 | 0.8 min | 3.2 min |
-| stress, cm_kick, buffer, bank, tail | 1, 1, 4, 4, 30 | under 0.7 min | 2 min |
-| faults (buffer width, cascode source) | buffer_load at 4 corners, lvs | seconds | under 1 min |
-| drc, lvs and pex of the core | 3 cells | | 1 min |
+| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 4.5 to 6.7 min | 106 min |
+| tune (prescan, then 1 or 2 calibrations) | 4 | 7 min | 28 min |
+| model (block runs, describing transients, one whole circuit) | 4 | 6.7 min | 27 min |
+| bank_step, vco_bank0 | 1 each | 8.6 and 5.3 min | 14 min |
+| describing, nyquist | 4 each | 2.1 and 1.3 min | 14 min |
+| disabled | 2 corners x 3 temperatures = 6 | 0.7 min | 4 min |
+| trip, tail, buffer, bank, stress, cm_kick | 20, 34, 4, 4, 1, 1 | under 1 min | about 3 min |
+| flow, logic, reset | 1 each | 1.2 min and seconds | 1.2 min |
+| faults (buffer width, DAC weight, search) | 3 | 0.5 min in all | 0.5 min |
 
-That is 22 whole-circuit runs, 4 tuning runs and about 160 CPU minutes. A whole `.ci/run` from a clean
-clone with an empty HOME took 27 min 26 s of wall time and 155 CPU minutes on 8 cores, of which
-the spec check of `signoff/yerva.toml` took 1485 s and `signoff/core.toml` about 3 min; the
-faults check reuses the spec's results. On 2 cores it should take about four times as long.
+That is 33 whole-circuit runs and about 195 CPU minutes. The spec check took 1701 s and the
+whole run 1732 s of wall time. bank_step, the longest single run, starts only after the locked
+rows' benches, since signoff started benches in the order of their rows, and it ends the run.
+`signoff/core.toml` (extraction, DRC, LVS and describing at three corners) and the build and tests
+add a few minutes, so a whole `.ci/run` on 8 cores takes a little over 30 minutes. On 2 cores it
+should take about four times as long.
 
 ## Documents
 
