@@ -28,14 +28,6 @@ ENABLED_LEAST = 1e-3     # supply current, A, that shows the enable took the IP 
 VECTORS = ["idd", "outp", "outn"]
 
 
-def mean(time, values, window):
-    """Time average of values over window, trapezoidal on the simulator's own points."""
-    inside = (time >= window[0]) & (time <= window[1])
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"window {window[0]:g} to {window[1]:g} s holds fewer than two points")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def extreme(values, time, window, sense):
     inside = (time >= window[0]) & (time <= window[1])
     if np.count_nonzero(inside) < 1:
@@ -65,9 +57,9 @@ wrdata disabled.txt {' '.join(VECTORS)}
     measure.require_span(time, STOP, 1e-12)
     idd = vectors["idd"]
 
-    before = mean(time, idd, BEFORE)
-    enabled = mean(time, idd, ENABLED)
-    after = mean(time, idd, AFTER)
+    before = measure.mean(time, idd, *BEFORE)
+    enabled = measure.mean(time, idd, *ENABLED)
+    after = measure.mean(time, idd, *AFTER)
     if enabled < ENABLED_LEAST:
         raise ValueError(f"the IP drew {enabled * 1e3:.3f} mA after EN rose, so it never left power-down")
 

@@ -304,3 +304,17 @@ def test_ngspice_file_cut_short_raises(ngspice_output, tmp_path):
 
     with pytest.raises(ValueError, match="fields"):
         measure.read_wrdata(cut, ["v(a)"])
+
+
+def test_mean_weights_uneven_steps():
+    # 1 uA for 90 ns, then 11 uA, on a coarse then fine grid
+    time = np.array([0, 90, 91, 92, 95, 100]) * 1e-9
+    current = np.array([1, 1, 11, 11, 11, 11]) * 1e-6
+    assert measure.mean(time, current, 91e-9, 100e-9) == pytest.approx(11e-6)
+    assert measure.mean(time, current, 0, 100e-9) == pytest.approx((90 * 1 + 1 * 6 + 9 * 11) / 100 * 1e-6)
+
+
+def test_mean_refuses_a_window_without_points():
+    time = np.array([0, 10, 20]) * 1e-9
+    with pytest.raises(ValueError):
+        measure.mean(time, np.zeros(3), 11e-9, 19e-9)

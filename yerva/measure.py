@@ -197,6 +197,12 @@ def _window(t, v, t0, t1):
     return t[inside], v[inside]
 
 
+def mean(t, v, t0, t1):
+    """Time average of v from t0 to t1, trapezoidal on the record's own points."""
+    t, v = _window(t, v, t0, t1)
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
 def _rising_crossings(t, v):
     # Crossings of the window mean, with a hysteresis of a tenth of the swing so that ripple
     # near the level is not counted as an extra cycle.

@@ -129,9 +129,8 @@ def calibration(record, vdd, enable, stop):
     settle = measure.settle_time(time, differential, enable, TARGET, TOLERANCE, period=1 / carrier)
     spur, spur_frequency = measure.largest_spur_dbc(time, differential, start, stop)
 
+    mean_idd = measure.mean(time, record.vectors["idd"][inside], start, stop)
     window = time >= start
-    idd = record.vectors["idd"][inside][window]
-    mean_idd = float(np.trapezoid(idd, time[window]) / (time[window][-1] - time[window][0]))
     common_ac = common[window] - np.mean(common[window])
     cm_amplitude = float(np.max(common_ac) - np.min(common_ac)) / 2
     return Calibration(code, done, fail, amplitude, carrier, settle, spur, spur_frequency,
