@@ -12,7 +12,6 @@ SECOND_BANK = 7
 STEP = fixture.ENABLE_TIME + 1.4e-6     # DONE comes by 1.27 us from EN even with a search to code 15
 DROP = STEP + 150e-9
 REENABLE = DROP + 100e-9                # EN low for four clocks, one more than a restart needs
-STOP = REENABLE + whole_circuit.SPAN
 HOLD = 130e-9                           # carrier windows before the step and before the drop
 LOOK = 1e-9                             # logic levels are read this long before an edge
 
@@ -24,7 +23,7 @@ def main():
 
     # FIRST CALIBRATION, BANK STEP, SECOND CALIBRATION
     enable = [(fixture.ENABLE_TIME, 1), (DROP, 0), (REENABLE, 1)]
-    record = whole_circuit.transient(env, sigma, FIRST_BANK, STOP, enable=enable,
+    record = whole_circuit.transient(env, sigma, FIRST_BANK, last_enable=REENABLE, enable=enable,
                                      bank_steps=[(STEP, SECOND_BANK)])
     time = record.time
     differential = record.vectors["v(tankp)"] - record.vectors["v(tankn)"]
@@ -40,8 +39,8 @@ def main():
     first_amplitude = measure.amplitude(time, differential, STEP - HOLD, STEP)
 
     # SECOND CALIBRATION
-    result = whole_circuit.calibration(record, vdd, REENABLE, STOP)
-    second_bank = whole_circuit.bank_driven(record, vdd, STOP)
+    result = whole_circuit.calibration(record, vdd, REENABLE)
+    second_bank = whole_circuit.bank_driven(record, vdd, record.end)
     margin, net_margin = whole_circuit.gm_margin(env, result.code, second_bank, result.carrier,
                                                  record.check)
 

@@ -14,7 +14,6 @@ from yerva import fixture, model, whole_circuit
 
 BANK = 4
 OFFSET = 1e6                     # phase-noise offset
-SPAN = 1.2e-6                    # EN edge to the end of the whole-circuit record
 COIL = fixture.ROOT / "benches" / "models" / "coil.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -153,10 +152,9 @@ def main():
         raise fixture.SimulationError(f"the model's search fails at bank {BANK}")
 
     # TRANSISTORS
-    stop = fixture.ENABLE_TIME + SPAN
     sigma = fixture.coil_noise_sigma(env["dir"])
-    record = whole_circuit.transient(env, sigma, BANK, stop)
-    result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME, stop)
+    record = whole_circuit.transient(env, sigma, BANK)
+    result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME)
     if not result.done or result.fail:
         raise fixture.SimulationError(f"the whole circuit ends with DONE {result.done}, FAIL {result.fail}")
     error = abs(prediction.amplitude - result.amplitude) / result.amplitude * 100

@@ -45,10 +45,9 @@ def prescan(env, sigma):
 
 
 def calibrated(env, sigma, bank):
-    stop = fixture.ENABLE_TIME + whole_circuit.SPAN
-    record = whole_circuit.transient(env, sigma, bank, stop, name=f"tran_bank{bank}")
-    result = whole_circuit.calibration(record, env["vdd"], fixture.ENABLE_TIME, stop)
-    driven = whole_circuit.bank_driven(record, env["vdd"], stop)
+    record = whole_circuit.transient(env, sigma, bank, name=f"tran_bank{bank}")
+    result = whole_circuit.calibration(record, env["vdd"], fixture.ENABLE_TIME)
+    driven = whole_circuit.bank_driven(record, env["vdd"], record.end)
     if driven != bank:
         raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
     print(f"bank{bank}_freq_ghz = {result.carrier / 1e9:.5f}")

@@ -21,12 +21,12 @@ def main():
     bank = arguments().bank
     env = fixture.corner()
     vdd = env["vdd"]
-    stop = fixture.ENABLE_TIME + whole_circuit.SPAN
 
     # CALIBRATION
     sigma = fixture.coil_noise_sigma(env["dir"])
-    record = whole_circuit.transient(env, sigma, bank, stop)
-    result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME, stop)
+    record = whole_circuit.transient(env, sigma, bank)
+    stop = record.end
+    result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME)
     driven = whole_circuit.bank_driven(record, vdd, stop)
     if driven != bank:
         raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")

@@ -291,6 +291,10 @@ What was not run
   Leeson estimate from .noise.
 - Spectra are taken over the last 300 ns of each run, and tones within eight resolution bins
   (about 27 MHz) of DC, the carrier or a harmonic are not judged. No longer spectrum was run.
+- Each whole-circuit record ends 600 ns after DONE, so its figures come from 300 to 600 ns after
+  the last code step. The 20 ``vco`` records of a sign-off run that still ran to a fixed 1.9 us
+  give the same amplitude within 0.05 mV and the same carrier within 0.01 MHz in that window as
+  in their last 300 ns. Drifts slower than that after DONE are not seen by the benches.
 - Mismatch is simulated in ``vco`` and ``trip`` (five samples a corner), in ``tail`` (30 samples
   at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
 - The crossings of the specification's ranges (``make crossings``, ``doc/verification.rst``) were

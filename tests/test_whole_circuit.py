@@ -16,7 +16,7 @@ FALLING = [2.66e9, 2.62e9, 2.58e9, 2.54e9, 2.50e9, 2.46e9, 2.42e9, 2.38e9]
 def record(pins, time=None):
     time = np.linspace(0, 1e-6, 1001) if time is None else time
     vectors = {name: np.full_like(time, VDD if value else 0.0) for name, value in pins.items()}
-    return whole_circuit.Record(time, vectors, 0.0)
+    return whole_circuit.Record(time, vectors, 0.0, time[-1])
 
 
 def code_pins(code, done=0, fail=0):
@@ -90,7 +90,7 @@ def oscillation(enable, stop, settle, end=None):
                "idd": 7e-3 + 1e-3 * np.sin(2 * np.pi * F0 * time)}
     vectors.update({name: np.full_like(time, VDD if value else 0.0)
                     for name, value in code_pins(11, done=1).items()})
-    return whole_circuit.Record(time, vectors, 0.0)
+    return whole_circuit.Record(time, vectors, 0.0, time[-1])
 
 
 def mean_envelope(enable, stop, settle):
@@ -279,3 +279,44 @@ def test_kick_is_added_only_when_asked():
     kicked = fixture.bench(1.8, logic="static", kick=True)
     assert "IKD tankp tankn" not in plain
     assert kicked.count("IKD tankp tankn PULSE(0 1m") == 1
+
+
+# RECORD END
+
+def done_record(rise, end, step=10e-12):
+    time = np.arange(0.0, end + step / 2, step)
+    return time, np.where(time >= rise, VDD, 0.0)
+
+
+def test_record_ends_hold_after_done():
+    time, done = done_record(0.6e-6, 0.6e-6 + whole_circuit.HOLD + 5e-12)
+    end = whole_circuit.record_end(time, done, VDD, 0.1e-6, 2.0e-6)
+    assert end == pytest.approx(0.6e-6 + whole_circuit.HOLD, abs=20e-12)
+
+
+def test_record_without_done_runs_to_the_hard_stop():
+    time = np.arange(0.0, 2.0e-6 + 5e-12, 10e-12)
+    end = whole_circuit.record_end(time, np.zeros_like(time), VDD, 0.1e-6, 2.0e-6)
+    assert end == pytest.approx(2.0e-6, abs=20e-12)
+
+
+def test_record_cut_short_is_refused():
+    time, done = done_record(0.6e-6, 0.6e-6 + whole_circuit.HOLD / 2)
+    with pytest.raises(fixture.SimulationError):
+        whole_circuit.record_end(time, done, VDD, 0.1e-6, 2.0e-6)
+
+
+def test_record_without_done_that_stops_early_is_refused():
+    time = np.arange(0.0, 1.0e-6, 10e-12)
+    with pytest.raises(fixture.SimulationError):
+        whole_circuit.record_end(time, np.zeros_like(time), VDD, 0.1e-6, 2.0e-6)
+
+
+def test_done_before_the_last_enable_is_not_the_watched_one():
+    # DONE of a first calibration, then low from the re-enable, then high again
+    time = np.arange(0.0, 2.5e-6, 10e-12)
+    done = np.where((time > 0.5e-6) & (time < 1.6e-6) | (time >= 1.8e-6), VDD, 0.0)
+    end_time = 1.8e-6 + whole_circuit.HOLD
+    keep = time <= end_time + 5e-12
+    end = whole_circuit.record_end(time[keep], done[keep], VDD, 1.7e-6, 3.6e-6)
+    assert end == pytest.approx(end_time, abs=20e-12)

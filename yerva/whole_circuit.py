@@ -5,7 +5,8 @@ import numpy as np
 
 from yerva import fixture, loop, measure
 
-SPAN = 1.8e-6                    # enable edge to the end of a calibration's record
+SPAN = 1.9e-6                    # enable edge to the end of a record whose DONE never comes
+HOLD = 600e-9                    # DONE to the end of a calibration's record
 WINDOW = 300e-9
 TARGET = 0.400
 TOLERANCE = 0.15
@@ -21,7 +22,7 @@ TAIL = {
 VECTORS = ["v(tankp)", "v(tankn)", "idd", *CODE_PINS, "v(done)", "v(fail)", *BANK_BITS,
            "cascode_p", "cascode_n", "sink_p", "sink_n"]
 
-Record = namedtuple("Record", "time vectors check")
+Record = namedtuple("Record", "time vectors check end")
 Calibration = namedtuple("Calibration",
                          "code done fail amplitude carrier settle spur spur_frequency idd cm_amplitude")
 Headroom = namedtuple("Headroom", "margin side lowest saturation")
@@ -33,15 +34,33 @@ def check_node(env):
 
 # TRANSIENT
 
-def transient(env, sigma, bank, stop, name="tran", enable=None, bank_steps=()):
-    """The whole circuit with the gate-level logic from reset to stop."""
+def transient(env, sigma, bank, last_enable=fixture.ENABLE_TIME, name="tran", enable=None,
+              bank_steps=()):
+    """The whole circuit with the gate-level logic from reset until HOLD after DONE.
+
+    DONE is watched from the last enable edge, last_enable, on. The record stops at the first
+    time point HOLD after DONE rises, or SPAN after last_enable if DONE never comes.
+    """
     vdd = env["vdd"]
+    hard_stop = last_enable + SPAN
     body = fixture.bench(vdd, logic="gates", bank=bank, noise_sigma=sigma, enable=enable,
                          bank_steps=bank_steps)
     check = check_node(env)
     tail = {name: f"v({fixture.core_node(env['netlist'], 'xtail', name)})" for name in ("xp", "xn", "tpb", "tnb")}
     saved = ["v(tankp)", "v(tankn)", "v(vss)", "vsup#branch", *CODE_PINS, "v(done)", "v(fail)",
              "v(xip.b0)", "v(xip.b1)", "v(xip.b2)", "v(xip.xcore.sp)", "v(xip.xcore.sn)", *tail.values(), check]
+    # ngspice pauses the transient at each stop condition and resume carries it on, so the
+    # record ends HOLD after DONE instead of running the whole SPAN at every corner.
+    watch = f"stop when v(done) > {vdd / 2:.4g}"
+    if last_enable > 0:
+        start = f"""stop when time > {last_enable:.9g}
+tran 10p {hard_stop:.9g} 0 10p
+delete all
+{watch}
+resume"""
+    else:
+        start = f"""{watch}
+tran 10p {hard_stop:.9g} 0 10p"""
     # The check is read from the transient's own operating point, the state that the static decks
     # solve first.
     control = f"""
@@ -51,7 +70,14 @@ option klu
 * Each time point is solved to half the default reltol. At the default, ngspice stalled ("Timestep
 * too small") at clock-edge breakpoints at ss_hot on the extracted core.
 option reltol=5e-4
-tran 10p {stop:.9g} 0 10p
+{start}
+let done_at = time[length(time) - 1]
+let record_end = done_at + {HOLD:.9g}
+if record_end < {hard_stop:.9g}
+  delete all
+  stop when time > $&record_end
+  resume
+end
 let check_vector = {check}
 let check = check_vector[0]
 echo "check = $&check"
@@ -71,8 +97,27 @@ wrdata {name}.txt {' '.join(VECTORS)}
     log = fixture.run(env["dir"], name, text)
     check = fixture.printed(log, "check")
     time, vectors = measure.read_wrdata(env["dir"] / f"{name}.txt", VECTORS)
-    measure.require_span(time, stop, 1e-12)
-    return Record(time, vectors, check)
+    end = record_end(time, vectors["v(done)"], vdd, last_enable, hard_stop)
+    return Record(time, vectors, check, end)
+
+
+def record_end(time, done, vdd, last_enable, hard_stop, step=10e-12):
+    """End of a record that should stop HOLD after DONE rises, or at hard_stop without DONE.
+
+    Raises when the record stops anywhere else, so a stop condition that fired on the wrong
+    event never passes for a settled calibration.
+    """
+    time = np.asarray(time, dtype=float)
+    done = np.asarray(done, dtype=float)
+    if time.size < 2 or time.shape != done.shape:
+        raise fixture.SimulationError("record is empty or its DONE vector is of another length")
+    after = np.flatnonzero((time >= last_enable) & (done > vdd / 2))
+    expected = hard_stop if after.size == 0 else min(time[after[0]] + HOLD, hard_stop)
+    end = float(time[-1])
+    if not expected - step <= end <= expected + 2 * step:
+        raise fixture.SimulationError(
+            f"record ends at {end:.6g} s, where {expected:.6g} s was expected from DONE")
+    return end
 
 
 # LOGIC LEVELS
@@ -112,8 +157,10 @@ def bank_driven(record, vdd, at):
 
 # CALIBRATED OSCILLATION
 
-def calibration(record, vdd, enable, stop):
-    """Figures of the calibration started at enable, over the WINDOW before stop."""
+def calibration(record, vdd, enable, stop=None):
+    """Figures of the calibration started at enable, over the WINDOW before stop (the record's end
+    by default)."""
+    stop = record.end if stop is None else stop
     inside = record.time <= stop * (1 + 1e-9)
     time = record.time[inside]
     measure.require_span(time, stop, 1e-12)
