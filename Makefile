@@ -15,9 +15,15 @@ test: rtl pytest rtl-tb signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The core's run goes beside the whole IP's, whose last bench runs alone for minutes. Its log is
+# printed once both have ended, and either run's failure fails the target.
 signoff: rtl extracted
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
+	@mkdir -p build
+	$(SIGNOFF) run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait $$core || status=1; \
+	cat build/signoff-core.log; \
+	exit $$status
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
