@@ -63,16 +63,19 @@ Findings
        drew its mismatch again.
      - medium
      - ``vco`` writes a second deck with the same instances in the same order, the logic replaced
-       by static levels, and compares one mismatch-only level (``v(xip.xpair.vg)``) with the
-       transient's operating point.
+       by static levels, and compares one mismatch-only level (the bank's ``VBK``, which is defined
+       while the IP is disabled) with the transient's operating point.
      - ``vco`` fails when the two levels differ by more than 50 uV, the shift that the logic side alone
        causes at 125 C.
    * - R7
      - The CPU budget was short by 2.4 times.
      - high
      - Noise steps every 100 ps, a 10 ps step ceiling in the whole-circuit run, and the CI budget
-       counted in the README.
-     - One ``vco`` run at tt takes 3.5 min of CPU on the schematic (see the README).
+       counted in the README. Each calibration's record ends 600 ns after DONE rather than at a
+       fixed time, which cuts a quarter to a half of every record at tt, ss_cold and ff_cold.
+     - One ``vco`` run at tt takes 3.3 min of CPU on the extracted core (``signoff sim
+       signoff/yerva.toml vco --corner tt --samples 0``), so the 2.5 min aim is missed, and one at
+       ss_hot about 5 min. The CI budget in the README is measured from a whole run.
    * - R8
      - Code 4 sat 15 MHz above the band edge once the loads pulled the carrier.
      - medium
