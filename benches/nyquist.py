@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Nyquist sweep of the tank loop at every DAC code, differential and common mode together."""
 
+import argparse
 import pathlib
 import sys
 
@@ -39,6 +40,10 @@ def sweeps(code, round_, intervals):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core-alone", action="store_true",
+                        help="the core and its coil alone, without the IP's other blocks")
+    deck = loop.core_deck if parser.parse_args().core_alone else loop.static_deck
     env = fixture.corner()
     vdd = env["vdd"]
     folder = env["dir"]
@@ -46,7 +51,7 @@ def main():
     # BASE GRID AND HELD KICKS
     plan = {code: sweeps(code, 0, []) for code in CODES}
     runs = [(code, BANK, plan[code], f"held{code}") for code in CODES]
-    fixture.run(folder, "nyquist", loop.static_deck(env, vdd, runs))
+    fixture.run(folder, "nyquist", deck(env, vdd, runs))
     opened = {code: loop.held_decay(folder, f"held{code}") for code in CODES}
 
     # COUNT, REFINING UNDECIDED CODES
@@ -57,7 +62,7 @@ def main():
     for round_ in range(ROUNDS + 1):
         if round_ > 0:
             runs = [(code, BANK, plan[code], None) for code in pending]
-            fixture.run(folder, f"refine{round_}", loop.static_deck(env, vdd, runs))
+            fixture.run(folder, f"refine{round_}", deck(env, vdd, runs))
             rerun.update(pending)
         still = []
         for code in pending:

@@ -270,3 +270,48 @@ def test_sense_copy_refuses_a_core_without_the_pair(tmp_path):
 def test_core_node_follows_the_netlist():
     assert fixture.core_node(CASES / "core_flat.spice", "xpair", "vg") == "xip.xcore.xpair_vg"
     assert fixture.core_node(fixture.ROOT / "cells" / "yerva_core.spice", "xtail", "xp") == "xip.xcore.xtail.xp"
+
+
+# CORE ALONE
+
+def core_deck_text(tmp_path, monkeypatch, netlist):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = [(15, 4, [("dec 300 10meg 1000t", "code15_r0")], "held15")]
+    return loop.core_deck(fixture.corner(), 1.8, runs)
+
+
+@pytest.mark.parametrize("netlist", [CASES / "core_flat.spice", fixture.ROOT / "cells" / "yerva_core.spice"])
+def test_core_deck_holds_the_core_and_coil_alone(tmp_path, monkeypatch, netlist):
+    text = core_deck_text(tmp_path, monkeypatch, netlist)
+    lines = text.splitlines()
+    lowered = text.lower()
+    for block in ("yerva_vco", "yerva_peak_detector", "yerva_comparator", "yerva_buffer", "yerva_drivers",
+                  "yerva_cal_logic", "yerva_mixer_lo"):
+        assert block not in lowered
+    assert "VSENP TANKP TANKP_CORE 0" in lines
+    assert "VSENN TANKN TANKN_CORE 0" in lines
+    assert "VAP coilp tankp DC 0 AC 0" in lines
+    assert "VAN coiln tankn DC 0 AC 0" in lines
+    assert "XL coilp coiln vdd vss yerva_coil" in lines
+    assert "XPKG vsup 0 vdd vss yerva_package" in lines
+    core = next(line for line in lines if line.startswith("XCORE"))
+    assert core.split()[-1] == "yerva_core_sense"
+    assert "let apr = real(v.xcore.vsenp#branch)" in lines
+    assert "alter vtailon dc = 1.8" in lines
+
+
+def test_core_deck_takes_the_top_level_bias_and_decoupling(tmp_path, monkeypatch):
+    lines = core_deck_text(tmp_path, monkeypatch, CASES / "core_flat.spice").splitlines()
+    names = {line.split()[0]: line for line in lines if line.split()}
+    assert names["XMREF"].split()[1:5] == ["IBIAS", "IBIAS", "VSS", "VSS"]
+    assert "w=32 l=8 nf=4" in names["XMREF"]
+    assert names["XCREF"].endswith("w=30 l=30")
+    assert {"XDCM1", "XDCM2", "XDCG"} <= set(names)
+    assert "IIB ibsup ibias 10u" in lines
+    for name in ("TAILON", "D0", "D3", "B0", "B2"):
+        assert names[f"R{name}"].split()[1:] == [f"s{name.lower()}", name.lower(), "200"]

@@ -84,21 +84,14 @@ def _nodes(fields):
     return positional[:-1]
 
 
-def sense_copy(folder, netlist, source=ROOT / "cells" / "yerva_vco.spice"):
-    """Copy of yerva_vco whose core, yerva_core_sense, has the pair's tank current sensed by
-    zero-volt sources VSENP and VSENN.
+def sense_core(netlist):
+    """yerva_core_sense, the lines of yerva_core with the pair's tank current sensed by zero-volt
+    sources VSENP and VSENN.
 
     Everything on the tank nodes but the bank (its instance, or every element that touches a net
     of it) goes on the sensed side. The extra parts there are the straps' capacitance, which adds
-    no conductance. The copy is written into the run folder and never replaces the cells. It adds
-    no kit device, so the mismatch draws keep the order of the cell's own deck.
+    no conductance. It adds no kit device, so the mismatch draws keep the order of the core's own.
     """
-    lines = source.read_text().splitlines()
-    core = [k for k, line in enumerate(lines) if line.split()[:1] == ["XCORE"]]
-    if len(core) != 1 or lines[core[0]].split()[-1] != "yerva_core":
-        raise SimulationError(f"{source}: no single XCORE line of yerva_core")
-    lines[core[0]] = lines[core[0]].replace("yerva_core", "yerva_core_sense")
-
     body = core_subcircuit(netlist)
     sensed = [body[0].replace("yerva_core", "yerva_core_sense", 1),
               "VSENP TANKP TANKP_CORE 0", "VSENN TANKN TANKN_CORE 0"]
@@ -117,11 +110,49 @@ def sense_copy(folder, netlist, source=ROOT / "cells" / "yerva_vco.spice"):
     if not any(line.lower().startswith(("xpair ", "xpair_")) for line in sensed if "TANKP_CORE" in line):
         raise SimulationError(f"{netlist}: no pair device on the sensed side of yerva_core")
     sensed.append(".ends yerva_core_sense")
+    return sensed
 
+
+def sense_copy(folder, netlist, source=ROOT / "cells" / "yerva_vco.spice"):
+    """Copy of yerva_vco whose core is yerva_core_sense (see sense_core).
+
+    The copy is written into the run folder and never replaces the cells. It adds no kit device,
+    so the mismatch draws keep the order of the cell's own deck.
+    """
+    lines = source.read_text().splitlines()
+    core = [k for k, line in enumerate(lines) if line.split()[:1] == ["XCORE"]]
+    if len(core) != 1 or lines[core[0]].split()[-1] != "yerva_core":
+        raise SimulationError(f"{source}: no single XCORE line of yerva_core")
+    lines[core[0]] = lines[core[0]].replace("yerva_core", "yerva_core_sense")
+
+    sensed = sense_core(netlist)
     copy = folder / "yerva_vco_sense.spice"
     copy.write_text("* Bench copy of cells/yerva_vco.spice with the core's tank current sensed\n"
                     + "\n".join(sensed) + "\n" + "\n".join(lines) + "\n")
     return copy
+
+
+def vco_lines(names, source=ROOT / "cells" / "yerva_vco.spice"):
+    """Element lines of the top level by instance name, in the given order, without end comments."""
+    found = {}
+    for line in source.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in names:
+            if fields[0] in found:
+                raise SimulationError(f"{source}: {fields[0]} appears twice")
+            found[fields[0]] = line.split(";")[0].rstrip()
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no line for {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def logic_bits(tail_on, code, bank):
+    """Levels (0 or 1) of the core's control pins TAILON, D0..D3 and B0..B2."""
+    bits = {f"D{k}": (code >> k) & 1 for k in range(4)}
+    bits.update({f"B{k}": (bank >> k) & 1 for k in range(3)})
+    bits["TAILON"] = 1 if tail_on else 0
+    return bits
 
 
 def static_logic(tail_on, code, bank):
@@ -129,9 +160,7 @@ def static_logic(tail_on, code, bank):
 
     It holds no kit device, so the kit's mismatch draws keep the order of the transient deck.
     """
-    bits = {f"D{k}": (code >> k) & 1 for k in range(4)}
-    bits.update({f"B{k}": (bank >> k) & 1 for k in range(3)})
-    bits["TAILON"] = 1 if tail_on else 0
+    bits = logic_bits(tail_on, code, bank)
     bits["CLKEN"] = 0
     lines = [
         ".subckt yerva_cal_logic CLK RST_N EN BANK2 BANK1 BANK0 L_DECIDE L_TAILON L_D0 L_D1 L_D2 L_D3",

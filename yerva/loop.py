@@ -29,22 +29,28 @@ class Undecided(ValueError):
 
 # DECK
 
-def control_levels(code, bank, tail_on, vdd):
-    """alter lines that set the static logic's sources."""
-    levels = {f"d{k}": (code >> k) & 1 for k in range(4)}
-    levels.update({f"b{k}": (bank >> k) & 1 for k in range(3)})
-    levels["tailon"] = 1 if tail_on else 0
-    return "\n".join(f"alter v.xip.xcal.v{name} dc = {value * vdd}" for name, value in levels.items())
+def _element(path, name):
+    """ngspice's name of an element inside the instance path, or at the top level for no path."""
+    return f"{name[0]}.{path}.{name}" if path else name
 
 
-def _injections(sweep, tag):
+def control_levels(code, bank, tail_on, vdd, sources="xip.xcal"):
+    """alter lines that set the static level sources, in the instance at path sources ("" for the top)."""
+    levels = fixture.logic_bits(tail_on, code, bank)
+    return "\n".join(f"alter {_element(sources, 'v' + name.lower())} dc = {value * vdd}"
+                     for name, value in levels.items())
+
+
+def _injections(sweep, tag, core="xip.xcore"):
     """Two .ac runs, one driving each side of the break, written to files.
 
     Voltages are taken from the IP's own ground. Then the opened IP has its tank pins held to its
     ground, where the pair has no gain, and the opened coil hangs between the same ground and the
     decoupled supply. The IP's current is also read at the core's own pins, through the sense
-    sources of the bench copy of yerva_vco.
+    sources of yerva_core_sense at the instance path core.
     """
+    senp = _element(core, "vsenp") + "#branch"
+    senn = _element(core, "vsenn") + "#branch"
     lines = []
     for side, (ap, an) in (("p", (1, 0)), ("n", (0, 1))):
         lines += [
@@ -57,8 +63,8 @@ def _injections(sweep, tag):
             "let cnr = real(v(coiln) - v(vss))", "let cni = imag(v(coiln) - v(vss))",
             "let ipr = real(vap#branch)", "let ipi = imag(vap#branch)",
             "let inr = real(van#branch)", "let ini = imag(van#branch)",
-            "let apr = real(v.xip.xcore.vsenp#branch)", "let api = imag(v.xip.xcore.vsenp#branch)",
-            "let anr = real(v.xip.xcore.vsenn#branch)", "let ani = imag(v.xip.xcore.vsenn#branch)",
+            f"let apr = real({senp})", f"let api = imag({senp})",
+            f"let anr = real({senn})", f"let ani = imag({senn})",
             f"wrdata {tag}_{side}.txt {' '.join(VECTORS)}",
             "destroy all",
         ]
@@ -102,6 +108,29 @@ def _held_kick(tag):
     ])
 
 
+def _control(vdd, runs, core, sources, check=None):
+    """Control lines of the runs, as static_deck describes them.
+
+    core and sources are the instance paths of yerva_core_sense and of the level sources. A check
+    node is printed at an op before the first run, in the state that the deck's sources start from.
+    """
+    held = any(tag for *_, tag in runs)
+    save = ["save"] + ([f"v({check})"] if check else []) + [
+        "v(tankp) v(tankn) v(coilp) v(coiln) v(vss) vap#branch van#branch",
+        f"{_element(core, 'vsenp')}#branch {_element(core, 'vsenn')}#branch"]
+    if held:
+        save.append("vkp#branch vkn#branch")
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15", " ".join(save)]
+    if check:
+        control += ["op", f"let check = v({check})", 'echo "check = $&check"']
+    for code, bank, sweeps, tag in runs:
+        control += [control_levels(code, bank, True, vdd, sources), "op"]
+        if tag:
+            control += [_held_kick(tag), "op"]
+        control += [_injections(sweep, name, core) for sweep, name in sweeps]
+    return "\n".join(control)
+
+
 def static_deck(env, vdd, runs):
     """Deck with the logic held static and the core's tank current sensed.
 
@@ -114,23 +143,57 @@ def static_deck(env, vdd, runs):
     body = fixture.bench(vdd, logic="static", bank=4, tail_on=False, code=0, vco=vco)
     if any(held for *_, held in runs):
         body += _pin_hold()
-    control = [
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=15",
-        f"save v({check}) v(tankp) v(tankn) v(coilp) v(coiln) v(vss) vap#branch van#branch"
-        " v.xip.xcore.vsenp#branch v.xip.xcore.vsenn#branch"
-        + (" vkp#branch vkn#branch" if any(held for *_, held in runs) else ""),
-        "op",
-        f"let check = v({check})",
-        'echo "check = $&check"',
-    ]
-    for code, bank, sweeps, held in runs:
-        control += [control_levels(code, bank, True, vdd), "op"]
-        if held:
-            control += [_held_kick(held), "op"]
-        control += [_injections(sweep, tag) for sweep, tag in sweeps]
-    return fixture.deck("yerva loop at static codes", body, "\n".join(control), vdd)
+    control = _control(vdd, runs, "xip.xcore", "xip.xcal", check)
+    return fixture.deck("yerva loop at static codes", body, control, vdd)
+
+
+def core_deck(env, vdd, runs):
+    """Deck of the core and its coil alone, with the runs of static_deck.
+
+    The core keeps what the top level puts on its supply and bias pins (package, decoupling, bias
+    diode), and its control pins are held by sources through 200 ohm. No detector, comparator,
+    buffer, driver or mixer load is in the deck, and nothing but the coil is on the tank.
+    """
+    bits = fixture.logic_bits(False, 0, 0)
+    levels = "\n".join(f"V{name} s{name.lower()} 0 {{{value}*vdd}}\n"
+                       f"R{name} s{name.lower()} {name.lower()} 200" for name, value in bits.items())
+    bias = "\n".join(fixture.vco_lines(["XMREF", "XCREF"]))
+    decoupling = "\n".join(fixture.vco_lines(["XDCM1", "XDCM2", "XDCG"]))
+    sensed = "\n".join(fixture.sense_core(env["netlist"]))
+    body = f"""
+.include {fixture.ROOT}/benches/models/coil.spice
+.include {fixture.ROOT}/benches/models/package.spice
+{sensed}
+
+* SUPPLY AND PACKAGE
+VSUP vsup 0 {{vdd}}
+XPKG vsup 0 vdd vss yerva_package
+
+* COIL
+* VAP and VAN break the tank between coil and core for the loop measurements.
+XL coilp coiln vdd vss yerva_coil
+VAP coilp tankp DC 0 AC 0
+VAN coiln tankn DC 0 AC 0
+
+* BIAS REFERENCE OF THE TOP LEVEL
+* IBIAS comes from a supply of its own, so that VSUP carries the core's current alone.
+VIBS ibsup 0 {{vdd}}
+IIB ibsup ibias 10u
+{bias}
+
+* SUPPLY DECOUPLING OF THE TOP LEVEL
+{decoupling}
+
+* CORE
+XCORE tankp tankn ibias tailon d0 d1 d2 d3 b0 b1 b2 vdd vss yerva_core_sense
+
+* CONTROL LEVELS
+{levels}
+"""
+    if any(held for *_, held in runs):
+        body += _pin_hold()
+    control = _control(vdd, runs, "xcore", "")
+    return fixture.deck("yerva core and coil alone at static codes", body, control, vdd)
 
 
 # ADMITTANCES
