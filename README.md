@@ -82,10 +82,14 @@ says: the core alone reaches a margin of 1.5 only above 340 mV at ss_hot (1.4315
 mV where it reaches 1.5), at bank 7 at ss_hot the calibrated margin is 1.478, and the disabled
 current.
 
-The drawn core is signed off by `signoff run signoff/core.toml`: zero DRC errors, LVS matches on
-all four cells (the three leaves and their assembly, `yerva_core`), and its row on the core alone
-(margin 1.540 to 2.017 at 400 mV, `signoff run signoff/core.toml`) is met but held open because its
-bench needs the undrawn blocks. That run took 2 min 28 s on 8 cores.
+The drawn core is signed off by `signoff run signoff/core.toml` (verdict SIGNOFF PASS, 61 s on 8
+cores): zero DRC errors, LVS matches on all four cells (the three leaves and their assembly,
+`yerva_core`), and three rows on the extracted core and its coil alone, with no other block in the
+deck (`nyquist_core` at tt, ss_hot and ff_cold). At full scale the tank loop has exactly one
+right-half-plane pair, the common mode has none at any code, and the opened core decays (pin
+current late over early 0.0014 to 0.0023). The margin over the tank's whole loss needs the
+detector and buffer, which are not drawn, so its row `core_margin_at_middle` (1.540 at ss_hot to
+2.017 at ff_cold at 400 mV) is judged in `signoff/yerva.toml` with the other rows of the whole IP.
 `doc/layout.png` shows the assembly.
 
 ![core layout](doc/layout.png)
@@ -94,7 +98,7 @@ bench needs the undrawn blocks. That run took 2 min 28 s on 8 cores.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. `make test` runs it on both configurations, `signoff/yerva.toml` and then `signoff/core.toml`. |
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. `make test` runs it on both configurations, `signoff/yerva.toml` and `signoff/core.toml` side by side. |
 | ngspice 45 | simulation, with the synthesised calibration logic as XSPICE gates |
 | Magic, Netgen, KLayout | the core's layout (Magic Tcl with the kit's generators), its extraction, and signoff's DRC and LVS |
 | Icarus Verilog 13 | the RTL testbench |
