@@ -250,9 +250,10 @@ cases by hand and in small decks of its own.
    * - B3
      - At ss_hot and bank 7 the calibrated code holds a margin below 1.5.
      - low
-     - Recorded as a miss of the own row ``bank7_startup_margin``. Bank 7 runs at 2.22 GHz, out of
-       band at that corner, where ``tune`` picks bank 1.
-     - ``vco_bank7`` at ss_hot.
+     - Recorded as a miss of the own row ``bank_step_margin`` (1.478) after three attempts, which
+       ``doc/failures.rst`` gives. Bank 7 runs at 2.239 GHz, out of band at that corner, where
+       ``tune`` picks bank 1.
+     - ``bank_step`` at ss_hot (the second calibration at bank 7).
    * - B4
      - The note's table was made with the detector and buffer at half current (before the NB copy)
        and the old base.

@@ -201,6 +201,32 @@ schematic before the re-centre). Bank 7 runs at 2.234 GHz there, where the coil'
 re-size as for the ss_hot rows. The locked rows at bank 4 hold (1.517 to 1.554), and `tune` picks
 bank 1 at that corner, so the row is listed as unmet.
 
+The drawn assembly's sign-off run (``signoff run -j 5 signoff/yerva.toml``) calibrates bank 7 at
+code 14 with 417.9 mV and a margin of 1.478. The core alone at bank 7 at ss_hot reaches 1.5 at
+392.3 mV (a scratch copy of ``describing`` with bank 7, schematic core), and each code adds about
+19 mV and 0.03 of margin. Along the calibration path of the extracted core the margin rises about
+0.0016 a millivolt, so 1.5 needs about 432 mV, which only code 15 gives there.
+
+Attempt 2 lowered the bank's loss. The switches XS0 to XS2 were made 1.5 and 2 times wider on a
+scratch copy, run with the extracted pair and tail and the scratch bank schematic, whose baseline
+(1.481 at code 13) sits within 0.003 of the sign-off run (``signoff sim`` of ``bank_step`` and
+``bank`` at ss_hot, ``tune`` at tt, ``vco`` at ff_cold, no mismatch). The bank carries only about
+5% of the tank's loss at bank 7, so doubling its Q from 40 to 80 raised the margin by 0.033. The
+1.5 times switches gave 1.503 (+0.022) and cost 9.7% of the bank's tuning span at tt, and the
+double switches gave 1.514 and cost 17.8%, moving bank 4 down by about 16 MHz. Neither leaves room
+for the drawn switches' own wiring (the extracted bank reads a Q of 38.7 against 40.0 on the
+schematic), and a sample whose trip code moves one code down loses the gain again, so the bank was
+not changed.
+
+Attempt 3 raised the calibrated amplitude through the bench reference. ``detector_trip`` allows at
+most 108 mV of REFP - REFN instead of 105 mV (worst trip 392.1 mV at ss_hot against 394 mV, 5
+samples, ``signoff sim`` of ``trip`` with the reference raised). That lifts the trip by about 8 mV,
+less than half a code step at bank 7, and on the extracted core the second calibration stayed at
+code 14 with 417.9 mV and 1.478. One more code would need the trip some 20 mV higher, outside
+the detector's row, and would land on code 15 with no code left for a slower sample. Together with
+the 1.5 times switches it gave the same 1.503 as the switches alone. The reference stays at
+105 mV, and the row stays unmet after three recorded attempts.
+
 False carrier in the tuning prescan
 -----------------------------------
 
