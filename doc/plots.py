@@ -239,14 +239,14 @@ def startup_data(spec):
     match = re.search(r"^\.param vdd=([0-9.]+)", header, re.MULTILINE)
     if not match:
         raise MissingData(f"{folder / 'header.spice'} gives no .param vdd; signoff writes it with every run")
-    stop = fixture.ENABLE_TIME + whole_circuit.SPAN
+    vdd = float(match.group(1))
     names = ["v(tankp)", "v(tankn)", *whole_circuit.CODE_PINS, "v(done)"]
     try:
         time, vectors = measure.read_wrdata(path, names)
-        measure.require_span(time, stop, 1e-12)
-    except ValueError as error:
+        whole_circuit.record_end(time, vectors["v(done)"], vdd, fixture.ENABLE_TIME,
+                                 fixture.ENABLE_TIME + whole_circuit.SPAN)
+    except (ValueError, fixture.SimulationError) as error:
         raise MissingData(str(error)) from error
-    vdd = float(match.group(1))
     word = sum((vectors[pin] > vdd / 2).astype(int) << k for k, pin in enumerate(whole_circuit.CODE_PINS))
     return {"time": time, "differential": vectors["v(tankp)"] - vectors["v(tankn)"], "code": word,
             "done": vectors["v(done)"] > vdd / 2, "settle": settle * 1e-6, "cal_code": int(code)}
