@@ -32,23 +32,23 @@ The core (pair, tail DAC and bank, placed and wired as `yerva_core`) is drawn, a
 below is simulated on its extracted netlist (capacitance only, Magic's, with parallel fingers
 merged); the detector, comparator, buffer, drivers and top level are schematics with junction areas
 and estimated wire loads. Each range is over the five fixed-seed mismatch samples that sign-off
-runs at that corner, all from one run of `signoff run signoff/yerva.toml` on 8 cores (verdict OPEN).
+runs at that corner, all from one run of `signoff run -j 5 signoff/yerva.toml` (verdict OPEN).
 `signoff/pending` lists every row that is not met, with its reason, and `doc/verification.rst`
 keeps the runs that CI does not make. The datasheet, `doc/datasheet.rst`, is the document to read
 first. It has every row at every corner with its source, typed by `make results` from that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 340 to 460 mV | 396.9 to 424.0 mV | 402.2 to 423.7 mV | 388.6 to 396.9 mV | 404.0 to 435.2 mV |
+| amplitude | 340 to 460 mV | 396.9 to 423.9 mV | 402.2 to 423.7 mV | 388.5 to 396.8 mV | 404.0 to 435.2 mV |
 | startup_time | at most 1.5 us | 0.289 us | 0.664 to 0.739 us | 0.513 us | 0.075 to 0.077 us |
-| purity | at most -40 dBc | -77.3 dBc | -77.9 dBc | -78.2 dBc | -76.1 dBc |
+| purity | at most -40 dBc | -77.3 dBc | -77.9 dBc | -78.2 dBc | -76.0 dBc |
 | main_band_typical | 2.400 to 2.483 GHz | 2.4306 to 2.4337 GHz | | | |
 | main_single_mode | 2.25 to 2.65 GHz | as above | 2.3289 to 2.3313 GHz | 2.3428 to 2.3440 GHz | 2.5379 to 2.5430 GHz |
 | supply_current | at most 12 mA | 6.51 to 6.84 mA | | | |
 | startup_margin | at least 1.5 | 1.728 to 1.787 | 1.526 to 1.562 | 1.822 to 1.841 | 1.920 to 1.998 |
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
 | tuning_coverage, best offset | at most 41.5 MHz | 8.2 MHz | 6.8 MHz | 12.3 MHz | 8.3 MHz |
-| model_agreement | at most 10% | 1.28% | 4.08% | 1.39% | 2.15% |
+| model_agreement | at most 10% | 1.28% | 4.94% | 1.39% | 2.15% |
 | phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.0 | -109.6 | -110.7 | -110.4 |
 | disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 483.7 to 528.1 uA |
 | calibrated code | | 5 to 6 | 11 to 12 | 8 | 2 to 3 |
@@ -216,28 +216,31 @@ committed.
 
 ## CI budget
 
-`make test` runs `signoff run` on `signoff/yerva.toml` and then on `signoff/core.toml`. The table
-counts every run of `signoff run signoff/yerva.toml` on 8 cores (eight workers, the default) from
-the times of its run folders; CPU is the sum of the runs' wall times, with all eight cores busy.
+`make test` runs `signoff run` on `signoff/yerva.toml` and, beside it, on `signoff/core.toml`. The
+table counts every run of `signoff run -j 5 signoff/yerva.toml` from the times of its run folders,
+made with three other simulations on the machine, so all eight cores were busy. CPU is the sum of
+the runs' wall times. Each calibration's record ends 600 ns after DONE, so a whole-circuit run is
+shortest at ff_cold, where the search ends first.
 
 | Bench | Runs | Time a run | CPU in all |
 |---|---|---|---|
-| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 4.5 to 6.7 min | 106 min |
-| tune (prescan, then 1 or 2 calibrations) | 4 | 7 min | 28 min |
-| model (block runs, describing transients, one whole circuit) | 4 | 6.7 min | 27 min |
-| bank_step, vco_bank0 | 1 each | 8.6 and 5.3 min | 14 min |
-| describing, nyquist | 4 each | 2.1 and 1.3 min | 14 min |
-| disabled | 2 corners x 3 temperatures = 6 | 0.7 min | 4 min |
-| trip, tail, buffer, bank, stress, cm_kick | 20, 34, 4, 4, 1, 1 | under 1 min | about 3 min |
-| flow, logic, reset | 1 each | 1.2 min and seconds | 1.2 min |
-| faults (buffer width, DAC weight, search) | 3 | 0.5 min in all | 0.5 min |
+| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 2.3 to 4.4 min | 67.5 min |
+| tune (prescan, then 1 or 2 calibrations) | 4 | 4.4 to 5.1 min | 18.9 min |
+| model (block runs, describing transients, one whole circuit) | 4 | 4.8 to 6.4 min | 22.5 min |
+| bank_step, vco_bank0 | 1 each | 7.7 and 1.9 min | 9.5 min |
+| describing, nyquist | 4 each | 1.8 to 1.9 and 1.2 to 1.6 min | 12.5 min |
+| trip | 4 corners x 5 samples = 20 | 0.6 to 0.8 min | 13.2 min |
+| disabled | 2 corners x 3 temperatures = 6 | 0.4 to 0.7 min | 3.4 min |
+| tail, buffer, bank, stress, cm_kick | 34, 4, 4, 1, 1 | under 1 min | 1.0 min |
+| flow, logic, reset | 1 each | 1.1 min and seconds | 1.1 min |
+| faults (buffer width, DAC weight, search) | 3 | 26 s in all | 0.4 min |
 
-That is 33 whole-circuit runs and about 195 CPU minutes. The spec check took 1701 s and the
-whole run 1732 s of wall time. bank_step, the longest single run, starts only after the locked
-rows' benches, since signoff started benches in the order of their rows, and it ends the run.
-`signoff/core.toml` (extraction, DRC, LVS and describing at three corners) and the build and tests
-add a few minutes, so a whole `.ci/run` on 8 cores takes a little over 30 minutes. On 2 cores it
-should take about four times as long.
+That is 30 whole-circuit runs and about 150 CPU minutes, about 19 minutes on eight cores.
+bank_step, the longest single run, starts only after the locked rows' benches, because signoff
+starts benches in the order of their rows, so it ends the spec check. `signoff/core.toml`
+(extraction, DRC, LVS and `nyquist_core` at three corners) took 61 s and about 3 CPU minutes
+alone, and runs in the same time as the whole IP's. The build and the tests add about two
+minutes. On 2 cores a whole `.ci/run` should take about four times as long.
 
 ## Documents
 
