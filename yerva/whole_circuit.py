@@ -51,16 +51,11 @@ def transient(env, sigma, bank, last_enable=fixture.ENABLE_TIME, name="tran", en
              "v(xip.b0)", "v(xip.b1)", "v(xip.b2)", "v(xip.xcore.sp)", "v(xip.xcore.sn)", *tail.values(), check]
     # ngspice pauses the transient at each stop condition and resume carries it on, so the
     # record ends HOLD after DONE instead of running the whole SPAN at every corner.
-    watch = f"stop when v(done) > {vdd / 2:.4g}"
-    if last_enable > 0:
-        start = f"""stop when time > {last_enable:.9g}
+    start = f"""stop when time > {last_enable:.9g}
 tran 10p {hard_stop:.9g} 0 10p
 delete all
-{watch}
+stop when v(done) > {vdd / 2:.4g}
 resume"""
-    else:
-        start = f"""{watch}
-tran 10p {hard_stop:.9g} 0 10p"""
     # The check is read from the transient's own operating point, the state that the static decks
     # solve first.
     control = f"""
