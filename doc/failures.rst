@@ -227,6 +227,16 @@ the detector's row, and would land on code 15 with no code left for a slower sam
 the 1.5 times switches it gave the same 1.503 as the switches alone. The reference stays at
 105 mV, and the row stays unmet after three recorded attempts.
 
+CI over its 30-minute aim
+-------------------------
+
+A whole ``.ci/run`` on 8 cores took 31 min 51 s, because every whole-circuit record ran to a fixed
+1.8 us after EN, although DONE comes at 0.24 to 1.06 us at the corners' calibrated codes (the sign-off
+run's records), and ``signoff/core.toml`` ran after the whole IP's run. Each record now stops 600 ns
+after DONE, which ngspice does with a stop condition and a resume, and the bench refuses a record
+that ends anywhere else. The core's run goes beside the whole IP's. The sign-off run's CPU fell
+from about 195 to about 150 minutes, and ``.ci/run`` from a fresh clone took 22 min 58 s.
+
 False carrier in the tuning prescan
 -----------------------------------
 
