@@ -49,7 +49,7 @@ first. It has every row at every corner with its source, typed by `make results`
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
 | tuning_coverage, best offset | at most 41.5 MHz | 8.2 MHz | 6.8 MHz | 12.3 MHz | 8.3 MHz |
 | model_agreement | at most 10% | 1.28% | 4.94% | 1.39% | 2.15% |
-| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.0 | -109.6 | -110.7 | -110.4 |
+| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -109.99 (missed) | -109.59 (missed) | -110.73 | -110.37 |
 | disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 483.7 to 528.1 uA |
 | calibrated code | | 5 to 6 | 11 to 12 | 8 | 2 to 3 |
 
@@ -57,7 +57,8 @@ The logic rows are met in the same run: `logic_bench` and `logic_reset` give 0 f
 unknown outputs, and the routed calibration logic has 0.631 ns of slack at the slow corner, 0.157 ns
 at the fast corner and no violations. `disabled_current` runs at tt and ff_cold at -40, 27 and
 125 C. The phase-noise row is a stretch row and prints a Leeson estimate of the model, not a
-simulation of phase noise.
+simulation of phase noise; it misses its stretch bar by 0.01 dB at tt and 0.41 dB at ss_hot, and
+signoff reports a missed stretch row without failing it.
 
 The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
 search adds one code. At 125 C the core holds a margin of 1.5 only above about 378 mV at bank 4,
