@@ -83,6 +83,14 @@ amplitude falls with temperature, which is why the calibration aims near 400 mV.
 The core alone has no detector or buffer on it, so its steady amplitudes run above the whole
 circuit's at the same code.
 
+The carrier in the table is the .ac small-signal resonance of the loaded tank at bank 4 and code
+8, which design review row A2 asks for. The whole circuit's calibrated carrier at bank 4 runs
+lower, 2.4306 to 2.4337 GHz at tt (``signoff run -j 5 signoff/yerva.toml``, CI seed), about 2.8%
+below the .ac figure, because the pair's capacitance grows with swing. The locked
+``startup_margin`` row is therefore read by the whole-circuit bench at the calibrated transient
+carrier, not from this table. At ss_hot, where the margin is scarcest, the two agree: 1.547 here
+at code 10 against 1.526 to 1.562 from the whole circuit at its calibrated codes 10 and 11.
+
 Crossings
 ---------
 
