@@ -320,3 +320,11 @@ def test_done_before_the_last_enable_is_not_the_watched_one():
     keep = time <= end_time + 5e-12
     end = whole_circuit.record_end(time[keep], done[keep], VDD, 1.7e-6, 3.6e-6)
     assert end == pytest.approx(end_time, abs=20e-12)
+
+
+def test_done_still_high_at_the_last_enable_is_refused():
+    # DONE of a first calibration that has not fallen by the re-enable would fire the stop at once
+    time = np.arange(0.0, 1.7e-6 + whole_circuit.HOLD + 5e-12, 10e-12)
+    done = np.where(time > 0.5e-6, VDD, 0.0)
+    with pytest.raises(fixture.SimulationError):
+        whole_circuit.record_end(time, done, VDD, 1.7e-6, 3.6e-6)

@@ -100,12 +100,17 @@ def record_end(time, done, vdd, last_enable, hard_stop, step=10e-12):
     """End of a record that should stop HOLD after DONE rises, or at hard_stop without DONE.
 
     Raises when the record stops anywhere else, so a stop condition that fired on the wrong
-    event never passes for a settled calibration.
+    event never passes for a settled calibration. DONE must be low at the last enable edge: a DONE
+    left high by an earlier calibration would fire the stop at once.
     """
     time = np.asarray(time, dtype=float)
     done = np.asarray(done, dtype=float)
     if time.size < 2 or time.shape != done.shape:
         raise fixture.SimulationError("record is empty or its DONE vector is of another length")
+    edge = np.searchsorted(time, last_enable)
+    if edge >= time.size or done[edge] > vdd / 2:
+        raise fixture.SimulationError(
+            f"DONE is not low at the enable edge at {last_enable:.6g} s, so its rise there is not this calibration's")
     after = np.flatnonzero((time >= last_enable) & (done > vdd / 2))
     expected = hard_stop if after.size == 0 else min(time[after[0]] + HOLD, hard_stop)
     end = float(time[-1])
