@@ -195,6 +195,24 @@ def edges(start, changes, edge=0.5e-9):
     return f"PWL({values})"
 
 
+def supply_and_coil(other):
+    """Supply through the package and the coil, broken from the tank nodes by VAP and VAN.
+
+    other names what sits on tankp and tankn, for the comment.
+    """
+    return f"""
+* SUPPLY AND PACKAGE
+VSUP vsup 0 {{vdd}}
+XPKG vsup 0 vdd vss yerva_package
+
+* COIL
+* VAP and VAN break the tank between coil and {other} for the loop measurements.
+XL coilp coiln vdd vss yerva_coil
+VAP coilp tankp DC 0 AC 0
+VAN coiln tankn DC 0 AC 0
+"""
+
+
 def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0,
           vco=None, imbalance=IMBALANCE, common_kick=0.0, kick=False, enable=None, bank_steps=()):
     """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'.
@@ -220,17 +238,7 @@ def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched
     else:
         parts.append(static_logic(tail_on, code, latched_bank))
 
-    parts.append(f"""
-* SUPPLY AND PACKAGE
-VSUP vsup 0 {{vdd}}
-XPKG vsup 0 vdd vss yerva_package
-
-* COIL
-* VAP and VAN break the tank between coil and IP for the loop measurements.
-XL coilp coiln vdd vss yerva_coil
-VAP coilp tankp DC 0 AC 0
-VAN coiln tankn DC 0 AC 0
-
+    parts.append(supply_and_coil("IP") + f"""
 * IP
 XIP vdd vss tankp tankn outp outn ibias refp refn clk rst_n en bank2 bank1 bank0
 + code3 code2 code1 code0 done fail yerva_vco

@@ -164,17 +164,7 @@ def core_deck(env, vdd, runs):
 .include {fixture.ROOT}/benches/models/coil.spice
 .include {fixture.ROOT}/benches/models/package.spice
 {sensed}
-
-* SUPPLY AND PACKAGE
-VSUP vsup 0 {{vdd}}
-XPKG vsup 0 vdd vss yerva_package
-
-* COIL
-* VAP and VAN break the tank between coil and core for the loop measurements.
-XL coilp coiln vdd vss yerva_coil
-VAP coilp tankp DC 0 AC 0
-VAN coiln tankn DC 0 AC 0
-
+{fixture.supply_and_coil("core")}
 * BIAS REFERENCE OF THE TOP LEVEL
 * IBIAS comes from a supply of its own, so that VSUP carries the core's current alone.
 VIBS ibsup 0 {{vdd}}
