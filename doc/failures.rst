@@ -333,3 +333,12 @@ In the same sign-off run the vco bench stopped at ss_hot sample 4 because two li
 had the same time. ngspice took two points under a femtosecond apart at a breakpoint near 1.063 us,
 and ``wrdata`` printed both as 1.062700000e-06 at nine digits, which the reader refuses as it
 should. The transient records now print twelve digits.
+
+DONE of an earlier calibration at the re-enable
+-----------------------------------------------
+
+A reading of the record's end found that a DONE still high at the last enable edge would fire the
+stop condition at once, and the end check would take that DONE as the new calibration's. In
+``bank_step`` at ss_hot (``signoff run -j 5 signoff/yerva.toml``) DONE falls 88 ns after EN low,
+12 ns before the re-enable, so no run was read wrong, but nothing checked it. The record is now
+refused when DONE is not low at the last enable edge, with a pytest of a DONE that stays high.
