@@ -70,6 +70,10 @@ def group_key(device):
             frozenset((device["drain"].lower(), device["source"].lower())))
 
 
+def finger_key(device):
+    return (*group_key(device), device["w"])
+
+
 def subcircuits(text, where):
     """Each .subckt of a schematic as (ports, [(line number, fields)]), by lower-case name."""
     found = {}
@@ -153,10 +157,17 @@ def schematic_names(text, *others):
 def merge(text, names=None):
     """The netlist with parallel fingers as one instance each and every other line as it was.
 
-    Fingers are parallel when model, length, gate and bulk agree and drain and source are the
-    same pair of nets in either order. A flipped finger adds its source junction to the drain's.
+    Fingers are parallel when model, width, length, gate and bulk agree and drain and source are
+    the same pair of nets in either order. A flipped finger adds its source junction to the drain's.
     A merged device takes the schematic's instance name and terminal order where one device there
     has its key, so benches can probe it as in the schematic. Magic's choice of drain is arbitrary.
+
+    The merged device is one finger repeated with m, carrying the fingers' mean junctions, and
+    never one device with nf. The kit's models give every instance its own body resistors
+    (rbodymod = 1) and take the instance's width in the corner Vth factors, so a device with nf
+    would put all the fingers' junctions behind one finger's body resistance and shift the corner
+    threshold. mult gives the kit's mismatch draw the area of all the fingers, because the m
+    copies share that one draw.
     """
     names = names or {}
     out = []
@@ -174,20 +185,19 @@ def merge(text, names=None):
             continue
         if fields[0][0].upper() == "X" and len(fields) >= 6 and MOSFET.match(fields[5]):
             device = parse_mosfet(fields, where)
-            key = group_key(device)
+            key = finger_key(device)
             group = groups.get(key)
             if group is None:
-                group = dict(device, nf=0, w=0.0, ad=0.0, pd=0.0, ps=0.0)
+                group = dict(device, m=0, ad=0.0, pd=0.0, ps=0.0)
                 group["as"] = 0.0
-                name, drain = names.get(key, (device["name"], device["drain"]))
+                name, drain = names.get(group_key(device), (device["name"], device["drain"]))
                 if drain.lower() != device["drain"].lower():
                     group["drain"], group["source"] = device["source"], device["drain"]
                 group["name"] = name
                 groups[key] = group
                 out.append(group)
             flipped = device["drain"].lower() != group["drain"].lower()
-            group["nf"] += 1
-            group["w"] += device["w"]
+            group["m"] += 1
             group["ad"] += device["as" if flipped else "ad"]
             group["as"] += device["ad" if flipped else "as"]
             group["pd"] += device["ps" if flipped else "pd"]
@@ -200,13 +210,18 @@ def merge(text, names=None):
     instances = [group["name"].lower() for group in groups.values()]
     if len(set(instances)) != len(instances):
         raise ParseError("two merged devices would share an instance name")
+    for group in groups.values():
+        for junction in ("ad", "as", "pd", "ps"):
+            group[junction] /= group["m"]
     return "\n".join(entry if isinstance(entry, str) else instance(entry) for entry in out) + "\n"
 
 
 def instance(group):
     nets = " ".join(group[pin] for pin in ("drain", "gate", "source", "bulk"))
-    values = " ".join(f"{name}={group[name]:.10g}" for name in ("w", "l", "nf", "ad", "as", "pd", "ps"))
-    return f"{group['name']} {nets} {group['model']} {values}"
+    values = " ".join(f"{name}={group[name]:.10g}" for name in ("w", "l", "ad", "as", "pd", "ps"))
+    if group["m"] == 1:
+        return f"{group['name']} {nets} {group['model']} {values}"
+    return f"{group['name']} {nets} {group['model']} {values} m={group['m']} mult={group['m']}"
 
 
 def main():
