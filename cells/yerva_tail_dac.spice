@@ -1,6 +1,8 @@
 .subckt yerva_tail_dac SP SN NB TAILON D0 D1 D2 D3 VDD VSS
 * Sinks mirror a local 212 uA diode (NT) at 2.65 uA per um of width, so one 4 um finger carries 10.6 uA.
-* Base is 15 units of 106 uA and the bits are 1, 2, 4 and 8 units, so full scale is twice the base.
+* Base is 11 units of 106 uA and the bits are 1, 2, 4 and 8 units, so full scale is 2.36 times the base.
+* The lowest code must stay under the trip at ff_cold and bank 0, and the unit keeps the amplitude
+* step that the margin at ss_hot needs.
 * Each series switch is sized with the unit (4 um a unit) and drops under 15 mV at full current.
 
 * LOCAL REFERENCE
@@ -23,8 +25,8 @@ XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25      ; holds the cascode gates 
 * The cascode keeps the switches' and sinks' capacitance and the kit's body-resistance loss behind
 * them off the source node, where they would take part of C2 and lower the divider ratio.
 XCP SP VC XP VSS sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XMTPB TPB NT VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=150 ad=87 as=88.16 pd=643.5 ps=652.1   ; base, 1.6 mA
-XSTPB XP TAILON TPB VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMTPB TPB NT VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=1 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.48   ; base, 1.17 mA
+XSTPB XP TAILON TPB VSS sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XMTP0 TP0 NT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48          ; 106 uA
 XSTP0 XP D0 TP0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTP1 TP1 NT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38       ; 212 uA
@@ -36,8 +38,8 @@ XSTP3 XP D3 TP3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=3
 
 * SIDE N
 XCN SN VC XN VSS sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XMTNB TNB NT VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=1 nf=150 ad=87 as=88.16 pd=643.5 ps=652.1
-XSTNB XN TAILON TNB VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMTNB TNB NT VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=1 nf=110 ad=63.8 as=64.96 pd=471.9 ps=480.48
+XSTNB XN TAILON TNB VSS sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XMTN0 TN0 NT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XSTN0 XN D0 TN0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTN1 TN1 NT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38

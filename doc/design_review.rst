@@ -243,10 +243,10 @@ cases by hand and in small decks of its own.
      - The DAC range cannot place the trip between codes 2 and 13 at every corner and bank code: the
        needed current spans about 1.82 to 1 from ff_cold at bank 0 to ss_hot at bank 7.
      - medium
-     - None in the circuit. At ff_cold the search trips at code 0 or 1, where code 1 is still below
-       460 mV. The extreme bank codes have their own rows and stand in the pending list where they
-       miss.
-     - Own rows ``bank0_*`` at ff_cold and ``bank7_*`` at ss_hot.
+     - At first none in the circuit, on a merged core that over-stated the loss. With the merge
+       corrected, code 1 at ff_cold and bank 0 was 507.6 mV, and the base went to 11 units (D1 to
+       D5).
+     - Own rows ``bank0_*`` at ff_cold and ``bank_step_*`` at ss_hot and bank 7.
    * - B3
      - At ss_hot and bank 7 the calibrated code holds a margin below 1.5.
      - low
@@ -282,6 +282,67 @@ cases by hand and in small decks of its own.
        320 / 8 um input, 212 uA in the NT diode, 106 uA a unit.
      - ``tail`` prints the current at code 8.
 
+Review of the DAC span
+----------------------
+
+With the finger merge corrected (``doc/failures.rst``), the old DAC tripped at code 0 at ff_cold.
+The base went from 15 to 11 units, with the bits and the unit current unchanged, so full scale is
+2.36 times the base instead of the specification's "about 2:1". The changed plan, with the
+amplitudes against code measured on the corrected core with the old DAC, went to one reviewer with
+only the specification and that plan, who worked the cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and where it stands
+   * - D1
+     - The lowest calibrated amplitude at ss_hot is T plus one step (about 25 mV). A margin of 1.5
+       needs about 378 mV there, so T at ss_hot must stay above about 352 mV, while the plan's
+       window for T reaches down to 324 mV.
+     - high
+     - None in the circuit, because the unit current and so the step at ss_hot are kept, and the
+       bound is the one that B1 set. T is 378.5 mV at ss_hot without mismatch.
+     - ``trip`` with five samples at ss_hot (own row ``detector_trip``) and ``vco`` with five
+       samples at ss_hot (``startup_margin``).
+   * - D2
+     - At ff_cold and bank 0 a step is about 33 mV, 8.7% of T. With T 6% high (offset, reference
+       and comparator terms added linearly) the calibrated amplitude can reach T plus two steps,
+       about 462 mV.
+     - medium
+     - None. The terms add as a root sum of squares to about 4.2%, which gives 456 mV. The step
+       at bank 0 is set by the unit that ss_hot needs (D1).
+     - ``vco_bank0`` at ff_cold without mismatch: code 3 and 440.9 mV, the high end of the
+       two-step window (own row ``bank0_amplitude``).
+   * - D3
+     - The codes that the plan expected at ff_cold and at bank 7 were extrapolated below the lowest
+       measured current or taken from the model.
+     - medium
+     - Measured on transistors with the new DAC.
+     - ``signoff sim signoff/yerva.toml vco --corner C --samples 0``: codes 6 (tt), 10 (ss_hot),
+       8 (ss_cold) and 4 (ff_cold) at bank 4, 3 at bank 0 and ff_cold (``vco_bank0``), and 13 at
+       bank 7 and ss_hot (``bank_step``).
+   * - D4
+     - The plan's search time (trip by code 12, DONE by 1.0 us) no longer covers a trip at code 13
+       or 14, which takes up to 1.125 us.
+     - low
+     - The budget is trip by code 14, DONE by 1.15 us and settled by 1.35 us, inside the 1.5 us
+       row.
+     - ``startup_time`` at every corner and ``bank_step_startup_time`` (0.814 us at bank 7,
+       code 13).
+   * - D5
+     - The old full scale was given as 30 units times 98 uA, but the tail bench reads 2.871 mA at
+       tt, and full scale now draws 2 x 2.504 mA, above the 5 mA core budget.
+     - low
+     - The bits' unit is 93.6 uA against 97.8 uA in the base at tt (sources at 0.65 V), which the
+       tail bench prints. The 5 mA core budget holds at the calibrated code, and the span
+       departure is stated in this table and in the datasheet.
+     - ``tail`` at every corner, ``supply_current`` at tt.
+
 Changes to the architecture
 ---------------------------
 
@@ -302,10 +363,9 @@ and none eases a limit.
 - Each tail side has a cascode between its source node and the switched sinks, biased from a
   quarter-density diode (finding A1). The VG bias is a replica of the pair inside
   ``yerva_colpitts`` whose source sits on a diode-connected device.
-- The tail base is 15 units of 106 uA a side (1.6 mA, full scale 3.2 mA), mirrored from a 32 / 8 um
-  IBIAS diode. The detector and buffer mirror NB, a 4 / 1 um diode fed with a copy of IBIAS.
-  Both sides draw up to 6.4 mA at full scale, above the 5 mA core budget but inside the 12 mA
-  supply row.
+- The tail base is 11 units of 106 uA a side (1.08 mA at tt in the tail bench, full scale
+  2.50 mA), mirrored from a 32 / 8 um IBIAS diode (D1 to D5). The detector and buffer mirror NB,
+  a 4 / 1 um diode fed with a copy of IBIAS. Both sides draw up to 5.0 mA at full scale.
 - The logic acts in the whole-circuit run as its synthesised gates, simulated as XSPICE
   primitives, not as the RTL in d_cosim, because d_cosim lost output events when ngspice backed up
   its time step (``doc/failures.rst``). The RTL is what the Icarus testbench runs, and the gates

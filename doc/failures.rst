@@ -342,3 +342,31 @@ stop condition at once, and the end check would take that DONE as the new calibr
 ``bank_step`` at ss_hot (``signoff run -j 5 signoff/yerva.toml``) DONE falls 88 ns after EN low,
 12 ns before the re-enable, so no run was read wrong, but nothing checked it. The record is now
 refused when DONE is not low at the last enable edge, with a pytest of a DONE that stays high.
+
+Finger merge that hid the body resistance
+-----------------------------------------
+
+The whole IP at ff_cold and bank 0 calibrated at 414.2 mV on the merged core, but the core as Magic
+extracts it, with every finger its own device, calibrated at code 1 and 507.6 mV, outside the
+amplitude row. The merge wrote each device's fingers as one instance with nf = N. The kit's
+nfet_01v8 and pfet_01v8 give every instance its own five 50 ohm body resistors (rbodymod = 1),
+which do not scale with nf, so a merged device put the junctions of all N fingers behind one
+finger's body network. The kit's corner Vth factors (0.035*7/w and 0.001*56/(w*l) in delvto) also
+take the instance's width, which the merge had raised from the finger's to the device's. The
+merged core lost much more at 2.44 GHz than the drawn one, and the design had been centred on that
+loss.
+
+The merge now repeats one finger with m = N and mult = N (the kit's mismatch draw then has the area
+of all the fingers) and gives it the fingers' mean junctions. In ngspice that matches a row of
+fingers in DC current and susceptance exactly and in conductance within 1.3e-4, where a single
+device with nf is 0.8 to 9% off (pytest, at tt, ff -40 C and ss 125 C). With the old DAC the
+corrected core calibrated to codes 2 (tt), 6 (ss_hot), 4 (ss_cold) and 1 (ff_cold) at bank 4,
+where the documents gave 5 to 6, 11 to 12, 8 and 2 to 3, and code 0 already tripped at ff_cold
+(``signoff sim signoff/yerva.toml vco --corner C --samples 0`` and ``vco_bank0 --corner ff_cold``).
+
+The base of the tail DAC went from 15 to 11 units with the bits unchanged (design review D1 to
+D5), so the lowest code stays under the trip where the tank loses least and the amplitude step at
+ss_hot, where the margin needs it, keeps its size. At ff_cold and bank 0 the IP now calibrates to
+code 3 and 440.9 mV (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --samples 0``).
+The tail array keeps an even column count, because the NT spine and the cascodes sit on its centre
+line, and with 52 units in six rows of ten the slots left over stay empty at the corners.

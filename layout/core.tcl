@@ -17,7 +17,7 @@ array set colpitts {
 # TAIL DAC SIZES
 array set tail_dac {
     unit_w 40   unit_nf 10   sink_l 1
-    base_units 15   bits {1 2 4 8}
+    base_units 11   bits {1 2 4 8}
     switch_finger 4   switch_l 0.15
     cascode_w 200   cascode_nf 40   cascode_l 0.3
     rs_w 320   rs_nf 40   rs_l 8   rs_rows 2
@@ -801,8 +801,12 @@ proc draw_tail_dac {} {
     set uw [expr {$s(unit_w) / double($s(unit_nf))}]
     set hw [expr {$uw / 2.0}]
     set total [expr {2 * ($s(base_units) + [tcl::mathop::+ {*}$s(bits)])}]
-    # Slots beyond the unit count stay empty, in mirrored pairs at the corners.
+    # Slots beyond the unit count stay empty, in mirrored pairs at the corners. The column count is
+    # kept even, because the NT spine and the cascodes sit on the centre line between two columns.
     set cols [expr {($total + $s(rows) - 1) / $s(rows)}]
+    if {$cols % 2} {
+        incr cols
+    }
     fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) $s(unit_nf) 0 0
     set hd [diff_half probe]
     fet_dims probe sky130_fd_pr__nfet_01v8 $uw $s(sink_l) 2 0 0
