@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from yerva import fixture, measure, stress
 
-CODE = 1        # the calibrated code at bank 0 at ff_cold, about 460 mV, the most that calibrates
+CODE = 3        # the calibrated code at bank 0 at ff_cold, about 441 mV, the most that calibrates
 BANK = 0        # every bank switch off, so each sees the tank's swing through its plate
 STOP = 150e-9
 RECORD = 5e-9
