@@ -3,7 +3,8 @@ Yerva datasheet
 
 Yerva is a 2.44 GHz LC VCO for a low-power ISM-band radio on SKY130 (sky130A). A differential
 NMOS Colpitts pair with a capacitive divider oscillates on an external 4 nH coil. A 3-bit MIM bank
-sets the carrier, and a cascoded tail of 1.6 mA a side plus a 4-bit binary DAC sets the current.
+sets the carrier, and a cascoded tail of 1.17 mA a side plus a 4-bit binary DAC of 106 uA steps
+sets the current, so full scale is 2.36 times the base.
 A full-wave peak detector and a StrongARM comparator compare the tank swing with a threshold near
 375 mV, and source followers buffer the tank to the mixer's LO input.
 
@@ -14,7 +15,8 @@ scale. Start-up was designed by root locus and is checked by a Nyquist sweep of 
 every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 and 4.2.2).
 
 The core (pair, tail DAC and bank) is drawn, and its figures are simulated on its extracted
-netlist, Magic's capacitance-only extraction with the parallel fingers merged. The detector,
+netlist, Magic's capacitance-only extraction with each device's parallel fingers written as one
+finger repeated N times (m = N), which matches Magic's netlist of every finger. The detector,
 comparator, buffer, drivers and the calibration logic are schematics with junction areas and
 estimated wire loads. The logic runs in the whole-circuit simulations as its synthesised gates.
 A Python model of the tank, the core and the search predicts the amplitude at every code and the

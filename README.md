@@ -19,7 +19,7 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
      |   floating gate bypass                  (gates AC-coupled,    (mixer LO load)
   cap bank <- BANKQ[2:0]                        biased from REFN)
      |         cascoded tail DAC x2 <- CODE  |  DET, REP, REFPO, REFNO
-     |         1.6 mA base + 4-bit binary    preamp + StrongARM latch + SR latch
+     |         1.17 mA base + 4-bit binary   preamp + StrongARM latch + SR latch
      |              ^                            | CLKC = CLK gated       | DECIDE
      |              |                            v                        v
      |         yerva_cal (SystemVerilog, 40 MHz) <- CLK, RST_N, EN, BANK[2:0]
@@ -29,8 +29,9 @@ every DAC code (Monolithic Microwave Oscillators and Amplifiers, sections 3.2 an
 ## Results
 
 The core (pair, tail DAC and bank, placed and wired as `yerva_core`) is drawn, and every figure
-below is simulated on its extracted netlist (capacitance only, Magic's, with parallel fingers
-merged); the detector, comparator, buffer, drivers and top level are schematics with junction areas
+below is simulated on its extracted netlist (capacitance only, Magic's, with each device's
+parallel fingers written as one finger repeated N times, which the own rows `merged_core_loss` and
+`merged_core_current` hold to Magic's netlist of every finger); the detector, comparator, buffer, drivers and top level are schematics with junction areas
 and estimated wire loads. Each range is over the five fixed-seed mismatch samples that sign-off
 runs at that corner, all from one run of `signoff run -j 5 signoff/yerva.toml` (verdict OPEN).
 `signoff/pending` lists every row that is not met, with its reason, and `doc/verification.rst`
@@ -152,7 +153,7 @@ make flow-png     # redraws doc/flow.png from the routed block
 | Cell | Function |
 |---|---|
 | `yerva_colpitts` | pair (800 um, L = 0.25 um), C1 four 0.89 pF plates a side, floating C2 and gate bypass, VG replica on a diode |
-| `yerva_tail_dac` | 1.6 mA base and bits of 0.106, 0.212, 0.424 and 0.848 mA a side behind a cascode, mirrored from IBIAS |
+| `yerva_tail_dac` | 1.17 mA base (11 units) and bits of 0.106, 0.212, 0.424 and 0.848 mA a side behind a cascode, mirrored from IBIAS; full scale is 2.36 times the base |
 | `yerva_cap_bank` | 3-bit MIM bank with NMOS switches, 79 fF a unit a side, off state held at VBK |
 | `yerva_peak_detector` | full-wave follower detector, replica and reference followers, RC filters |
 | `yerva_comparator` | preamplifier with two input pairs, StrongARM latch, SR latch |
@@ -210,8 +211,13 @@ written exactly as its own Magic run drew it.
 
 `make extracted` extracts all four cells with `signoff extract` and merges each device's parallel
 fingers (`layout/merge_fingers.py`), because Magic extracts every finger as a transistor of its
-own and the whole-circuit run was then many times slower. The assembly's netlist is flat, and a
-merged device there takes its schematic path as its name (`XTAIL_XCP`). The whole IP instantiates
+own and the whole-circuit run was then many times slower. A merged device is one finger with
+m = N and mult = N and the fingers' mean junctions, never one device with nf = N: the kit's
+models give every instance its own 50 ohm body resistors and take the instance's width in their
+corner threshold, so nf would put all the fingers' junctions behind one finger's body network
+(`doc/failures.rst`). The `merge` bench compares the merged core with Magic's netlist at 2.44 GHz
+and in DC at every corner. The assembly's netlist is flat, and a merged device there takes its
+schematic path as its name (`XTAIL_XCP`). The whole IP instantiates
 `yerva_core`, and the block benches keep the leaf cells. The GDS and the netlists are built, never
 committed.
 
