@@ -5,7 +5,7 @@ CONFIG := signoff/yerva.toml
 include rtl/rtl.mk
 
 .PHONY: all test pytest signoff model-table vco nyquist tune trip describing buffer bank tail stress cm_kick \
-        bank_step mismatch crossings layout layout-png extracted flow flow-png plots results clean
+        bank_step mismatch crossings banks layout layout-png extracted flow flow-png plots results clean
 
 all: rtl
 
@@ -120,6 +120,17 @@ crossings: rtl extracted
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out $(CROSSINGS)/$$bench-$$corner; \
 	done; done
+
+# Bank codes 0 to 3 where the tank loses least, at ff_cold and at the fast corner's top supply hot
+BANKS := build/banks
+banks: rtl extracted
+	-for bench in vco_bank0 vco_bank1 vco_bank2 vco_bank3; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ff_cold --samples 0 --out $(BANKS)/$$bench-ff_cold & \
+	done; wait
+	-for bench in vco_bank0 vco_bank1; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ff_cold --at temp=125 --samples 0 \
+	    --out $(BANKS)/$$bench-ff_hot_1v98 & \
+	done; wait
 
 clean:
 	rm -rf build

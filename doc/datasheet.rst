@@ -4,7 +4,9 @@ Yerva datasheet
 Yerva is a 2.44 GHz LC VCO for a low-power ISM-band radio on SKY130 (sky130A). A differential
 NMOS Colpitts pair with a capacitive divider oscillates on an external 4 nH coil. A 3-bit MIM bank
 sets the carrier, and a cascoded tail of 1.17 mA a side plus a 4-bit binary DAC of 106 uA steps
-sets the current, so full scale is 2.36 times the base.
+sets the current, so full scale is 2.36 times the base, wider than the specification's 2:1
+because the current that reaches the trip spreads about 1.8 to 1 over corners and bank codes
+(``doc/design_review.rst``, D1 to D5).
 A full-wave peak detector and a StrongARM comparator compare the tank swing with a threshold near
 375 mV, and source followers buffer the tank to the mixer's LO input.
 
@@ -195,8 +197,8 @@ in reset and while disabled.
 IBIAS, its two copies (NB for the detector, NBB for the buffer) and the core's own mirrors stay
 biased while EN is low. Their gates hold some 13 pF, and cutting them, or cutting the core's mirrors
 at their drains, disturbs IBIAS for some 0.6 us after an enable, which moves the search by several
-codes (``doc/failures.rst``). The IP therefore draws 477 to 528 uA with EN low (``disabled`` in
-``signoff run signoff/yerva.toml``, tt and ff_cold at -40, 27 and 125 C), not leakage alone, and
+codes (``doc/failures.rst``). The IP therefore draws 477 to 530 uA with EN low (``disabled`` in
+``signoff run -j 6 signoff/yerva.toml``, tt and ff_cold at -40, 27 and 125 C), not leakage alone, and
 ``disabled_current`` (10 uA at most) is open in ``signoff/pending``. IBIAS keeps sinking the 10 uA
 of its source.
 
@@ -279,7 +281,7 @@ Liberty for sky130hd. The slow corner is therefore 25 C cooler than ss_hot. In
 Device voltage stress
 ---------------------
 
-The ``stress`` bench holds the logic static at bank code 0 and code 1, the largest swing that
+The ``stress`` bench holds the logic static at bank code 0 and code 3, the largest swing that
 calibrates at ff_cold, and records the worst gate-source, drain-source and gate-drain voltage of
 every transistor over the cycle. No rating of the 1.8 V devices was found on this machine, so the
 design's row ``device_stress`` holds every device to the corner's own supply.
@@ -300,18 +302,22 @@ What was not run
 - Mismatch is simulated in ``vco`` and ``trip`` (five samples a corner), in ``tail`` (30 samples
   at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
 - The crossings of the specification's ranges (``make crossings``, ``doc/verification.rst``) were
-  run without mismatch. At the fast, hot, 1.62 V crossing the trip is 394.0 mV and the calibrated
-  amplitude 449.0 mV, so a sample whose trip sits 3 sigma high could settle one code up, above
-  460 mV. That case was not run.
+  run without mismatch. At the fast, hot, 1.62 V crossing the trip is 396.9 mV, above the design's
+  own 394 mV bound, and the calibrated amplitude 455.0 mV, so a sample whose trip sits higher could
+  settle one code up, above 460 mV. That case was not run, and the crossing stands in
+  ``signoff/pending``.
 - The wiring between the three core cells, to the coil pads, the detector and the buffer is not
   drawn. It stands in the netlist as the wire estimates CWTP, CWTN, CWSP and CWSN.
+- The detector, comparator, buffer and drivers keep the kit's schematic form, one device with nf
+  fingers and one body network. Only the buffer was run with its fingers repeated instead, which
+  moved its tank load by 0.03 fF and 0.6 uS and its current by 1.8% (``doc/verification.rst``).
 - The detector, comparator, buffer and drivers are not drawn or extracted. The calibration logic
   is routed by the OpenROAD flow for its timing and violation rows only. The whole-circuit runs
   simulate its synthesised gates as XSPICE primitives, not the routed standard cells, so the
   logic's own supply current and switching noise are not in any figure.
 - Signoff's Magic extraction counts met4 over met3 inside every MIM plate although the top plate
   shields it. The carrier is centred on the extraction as signoff reads it, so silicon should land
-  about 1.2% higher, near 2.456 GHz at tt (``signoff/pending``, ``mim_extraction``).
+  about 1.2% higher, near 2.455 GHz at tt (``signoff/pending``, ``mim_extraction``).
 - No coil other than the bench model above, no other package and no other LO load were run.
 
 Plots

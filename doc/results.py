@@ -11,6 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "yerva.toml"
 DEFAULT_RUN = ROOT / "build" / "signoff" / "yerva" / "spec"
+PENDING = ROOT / "signoff" / "pending"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PRINTED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
@@ -355,8 +356,10 @@ class Results:
             text = f"- ``{name}``, {status}"
             if item:
                 text += f": {escaped(item['text'])}"
-                if "pending" in item:
-                    text += f" Pending: {escaped(item['pending'])}"
+                # The reason is the pending list's as it stands, which may have been written after the run.
+                reason = pending_reasons().get(f"{CONFIG.stem}:spec:{name}", item.get("pending"))
+                if reason:
+                    text += f" Pending: {escaped(reason)}"
             elif found["entries"]:
                 worst = found["table"]
                 text += f": worst {worst['Worst']} {worst['Unit']} at {worst['Where']} against {worst['Limit']}".replace("  ", " ")
@@ -369,6 +372,18 @@ class Results:
             text += (" (signoff sim is not a sign-off" if len(self.runs) == 1 else " (none of these is a sign-off") \
                 + ", so no verdict is given)"
         return text
+
+
+def pending_reasons(path=PENDING):
+    """Reason of every row of the pending list, by its key."""
+    if not path.is_file():
+        return {}
+    reasons = {}
+    for line in path.read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key:
+            reasons[key] = reason.strip()
+    return reasons
 
 
 # GENERATED FILES

@@ -5,6 +5,23 @@ These notes keep the runs that CI does not make, and the tables that the design 
 Each figure names the command that made it. The core (pair, tail DAC and bank) is simulated from
 its merged extracted netlists unless a line says schematic.
 
+Merged netlists
+---------------
+
+The benches simulate the core with each device's fingers written as one finger repeated N times
+(``layout/merge_fingers.py``). The ``merge`` bench in CI holds that netlist to Magic's netlist of
+every finger at every corner (own rows ``merged_core_loss`` and ``merged_core_current``), and the
+planted fault ``merge_fingers_nf`` (one device with nf, as the merge once wrote it) reads 13.96% of
+the coil's loss at ff_cold against 0.0005% for the merge (``signoff sim signoff/yerva.toml merge
+--corner ff_cold --samples 0``, on the patched copy and on the design).
+
+The detector, comparator, buffer, drivers and top level are schematics in the kit's own form, one
+device with nf fingers, so each of their devices has one body network. Written with its fingers
+repeated instead, the buffer's tank load moved from 12.184 to 12.155 fF and its input conductance
+by 0.6 uS (0.03% of the coil's loss), and its current rose by 1.8%, from 1.981 to 2.016 mA
+(``signoff sim signoff/yerva.toml buffer --corner ff_cold --samples 0`` on a scratch copy). The
+other schematic blocks were not run in that form.
+
 Mismatch
 --------
 
@@ -33,7 +50,7 @@ Describing function of the core
 ``describing`` drives the core alone (pair, tail and bank) at the loaded tank's own carrier at
 bank 4 and divides the pair's own conductance by the coil's and the loads' loss there. The table
 gives, for each code, the small-signal margin and the steady amplitude (where the margin falls
-through 1), from ``signoff run signoff/yerva.toml`` on the extracted core. The margin at a given
+through 1), from ``signoff run -j 6 signoff/yerva.toml`` on the extracted core. The margin at a given
 amplitude falls with temperature, which is why the calibration aims near 400 mV.
 
 .. list-table::
@@ -45,51 +62,52 @@ amplitude falls with temperature, which is why the calibration aims near 400 mV.
      - ss_cold
      - ff_cold
    * - carrier
-     - 2.500 GHz
-     - 2.352 GHz
-     - 2.407 GHz
-     - 2.655 GHz
+     - 2.479 GHz
+     - 2.341 GHz
+     - 2.385 GHz
+     - 2.625 GHz
    * - 0
-     - 1.527, 294 mV
-     - 1.061, 109 mV
-     - 1.512, 250 mV
-     - 1.976, 384 mV
+     - 1.352, 238 mV
+     - 0.984, none
+     - 1.350, 204 mV
+     - 1.711, 318 mV
    * - 4
-     - 1.794, 398 mV
-     - 1.286, 260 mV
-     - 1.772, 337 mV
-     - 2.264, 491 mV
+     - 1.674, 367 mV
+     - 1.245, 244 mV
+     - 1.664, 314 mV
+     - 2.075, 443 mV
    * - 8
-     - 1.999, 492 mV
-     - 1.470, 360 mV
-     - 1.972, 417 mV
-     - 2.470, 590 mV
+     - 1.923, 476 mV
+     - 1.460, 364 mV
+     - 1.907, 406 mV
+     - 2.338, 555 mV
    * - 10
-     - 2.081, 534 mV
-     - 1.547, 402 mV
-     - 2.051, 453 mV
-     - 2.547, 637 mV
+     - 2.023, 526 mV
+     - 1.551, 414 mV
+     - 2.004, 449 mV
+     - 2.436, 613 mV
    * - 12
-     - 2.155, 578 mV
-     - 1.619, 443 mV
-     - 2.122, 491 mV
-     - 2.613, 679 mV
+     - 2.112, 577 mV
+     - 1.635, 461 mV
+     - 2.090, 492 mV
+     - 2.520, 663 mV
    * - 15
-     - 2.246, 641 mV
-     - 1.712, 501 mV
-     - 2.210, 541 mV
-     - 2.690, 749 mV
+     - 2.223, 649 mV
+     - 1.743, 528 mV
+     - 2.196, 549 mV
+     - 2.617, 738 mV
 
 The core alone has no detector or buffer on it, so its steady amplitudes run above the whole
 circuit's at the same code.
 
 The carrier in the table is the .ac small-signal resonance of the loaded tank at bank 4 and code
 8, which design review row A2 asks for. The whole circuit's calibrated carrier at bank 4 runs
-lower, 2.4306 to 2.4337 GHz at tt (``signoff run -j 5 signoff/yerva.toml``, CI seed), about 2.8%
+lower, 2.4258 to 2.4298 GHz at tt (``signoff run -j 6 signoff/yerva.toml``, CI seed), about 2.0%
 below the .ac figure, because the pair's capacitance grows with swing. The locked
 ``startup_margin`` row is therefore read by the whole-circuit bench at the calibrated transient
-carrier, not from this table. At ss_hot, where the margin is scarcest, the two agree: 1.547 here
-at code 10 against 1.526 to 1.562 from the whole circuit at its calibrated codes 10 and 11.
+carrier, not from this table. At ss_hot, where the margin is scarcest, the two agree: 1.551 here
+at code 10 against 1.517 to 1.570 from the whole circuit at its calibrated codes 10 and 11. At
+code 0 and ss_hot the core does not start (small-signal margin 0.984).
 
 Crossings
 ---------
@@ -98,7 +116,8 @@ Crossings
 cold at 1.98 V (``--corner ss_cold --at vdd=1.98``), fast and hot at 1.62 V (``--corner ff_cold
 --at vdd=1.62 --at temp=125``), and at the passives opposite to the transistors
 (``benches/crossings.toml``: ss at 1.62 V, 125 C with res and cap low; ff at 1.98 V, -40 C with
-res and cap high). Every block worked at all four.
+res and cap high), from the build of ``signoff run -j 6 signoff/yerva.toml``. Every block worked at
+all four.
 
 .. list-table::
    :header-rows: 1
@@ -109,40 +128,42 @@ res and cap high). Every block worked at all four.
      - ss, 125 C, passives low
      - ff, -40 C, passives high
    * - calibrated code, amplitude
-     - 6, 398.1 mV
-     - 6, 449.0 mV
-     - 7, 425.7 mV
-     - 5, 401.7 mV
+     - 7, 398.2 mV
+     - 7, 455.0 mV
+     - 7, 441.7 mV
+     - 7, 406.1 mV
    * - settling, carrier
-     - 0.363 us, 2.350 GHz
-     - 0.516 us, 2.510 GHz
-     - 0.364 us, 2.461 GHz
-     - 0.289 us, 2.392 GHz
+     - 0.439 us, 2.349 GHz
+     - 0.599 us, 2.509 GHz
+     - 0.438 us, 2.455 GHz
+     - 0.439 us, 2.397 GHz
    * - startup margin
-     - 1.862
-     - 1.643
-     - 1.558
-     - 1.930
+     - 1.849
+     - 1.632
+     - 1.570
+     - 1.924
    * - cascode and sink headroom
-     - 282, 93 mV
-     - 41, 53 mV
-     - 30, 69 mV
-     - 283, 78 mV
+     - 290, 101 mV
+     - 46, 66 mV
+     - 39, 84 mV
+     - 285, 85 mV
    * - trip (nominal sample)
-     - 354.2 mV
-     - 394.0 mV
-     - 390.0 mV
-     - 358.1 mV
+     - 356.1 mV
+     - 396.9 mV
+     - 393.9 mV
+     - 359.1 mV
    * - bank Q, device stress
-     - 72.7, 0.9993
-     - 60.2, 0.9991
-     - 49.8, 0.9990
-     - 89.8, 0.9993
+     - 72.5, 0.9994
+     - 60.4, 0.9992
+     - 49.7, 0.9992
+     - 90.3, 0.9994
 
-The fast, hot, 1.62 V crossing calibrates highest (449.0 mV): its trip is the highest of all
-(394.0 mV) and a code there is about 25 mV. A sample whose trip is 3 sigma (about 17 mV) higher
-could settle one code up, above 460 mV; the mismatch there was not run. The core alone misses its
-own row at 340 mV at that crossing (1.452) and at ss with low passives (1.426), as at ss_hot.
+The fast, hot, 1.62 V crossing calibrates highest (455.0 mV): its trip is the highest of all
+(396.9 mV, above the 394 mV of the design's own ``detector_trip`` row). The trip rises with temperature by design, so that the margin at 125 C holds (design review
+B1), and at this crossing it rises past the row. The amplitude row is met there, but a sample whose
+trip is a little higher could settle one code up, above 460 mV, and the mismatch there was not
+run. The miss stands in ``signoff/pending`` (``crossing_ff_hot_trip``). The core alone misses its
+own row at 340 mV at that crossing (1.425) and at ss with low passives (1.400), as at ss_hot.
 
 Device stress
 -------------

@@ -33,39 +33,42 @@ below is simulated on its extracted netlist (capacitance only, Magic's, with eac
 parallel fingers written as one finger repeated N times, which the own rows `merged_core_loss` and
 `merged_core_current` hold to Magic's netlist of every finger); the detector, comparator, buffer, drivers and top level are schematics with junction areas
 and estimated wire loads. Each range is over the five fixed-seed mismatch samples that sign-off
-runs at that corner, all from one run of `signoff run -j 5 signoff/yerva.toml` (verdict OPEN).
+runs at that corner, all from one run of `signoff run -j 6 signoff/yerva.toml` (verdict OPEN).
 `signoff/pending` lists every row that is not met, with its reason, and `doc/verification.rst`
 keeps the runs that CI does not make. The datasheet, `doc/datasheet.rst`, is the document to read
 first. It has every row at every corner with its source, typed by `make results` from that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 340 to 460 mV | 396.9 to 423.9 mV | 402.2 to 423.7 mV | 388.5 to 396.8 mV | 404.0 to 435.2 mV |
-| startup_time | at most 1.5 us | 0.289 us | 0.664 to 0.739 us | 0.513 us | 0.075 to 0.077 us |
-| purity | at most -40 dBc | -77.3 dBc | -77.9 dBc | -78.2 dBc | -76.0 dBc |
-| main_band_typical | 2.400 to 2.483 GHz | 2.4306 to 2.4337 GHz | | | |
-| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3289 to 2.3313 GHz | 2.3428 to 2.3440 GHz | 2.5379 to 2.5430 GHz |
-| supply_current | at most 12 mA | 6.51 to 6.84 mA | | | |
-| startup_margin | at least 1.5 | 1.728 to 1.787 | 1.526 to 1.562 | 1.822 to 1.841 | 1.920 to 1.998 |
+| amplitude | 340 to 460 mV | 402.9 to 432.8 mV | 401.2 to 430.7 mV | 389.2 to 413.4 mV | 415.3 to 423.6 mV |
+| startup_time | at most 1.5 us | 0.364 us | 0.663 us | 0.514 us | 0.213 us |
+| purity | at most -40 dBc | -77.5 dBc | -77.8 dBc | -78.5 dBc | -76.3 dBc |
+| main_band_typical | 2.400 to 2.483 GHz | 2.4258 to 2.4298 GHz | | | |
+| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3202 to 2.3240 GHz | 2.3359 to 2.3396 GHz | 2.5368 to 2.5381 GHz |
+| supply_current | at most 12 mA | 5.85 to 6.22 mA | | | |
+| startup_margin | at least 1.5 | 1.724 to 1.790 | 1.517 to 1.570 | 1.817 to 1.874 | 1.927 to 1.949 |
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
-| tuning_coverage, best offset | at most 41.5 MHz | 8.2 MHz | 6.8 MHz | 12.3 MHz | 8.3 MHz |
-| model_agreement | at most 10% | 1.28% | 4.94% | 1.39% | 2.15% |
-| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -109.99 (missed) | -109.59 (missed) | -110.73 | -110.37 |
-| disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 483.7 to 528.1 uA |
-| calibrated code | | 5 to 6 | 11 to 12 | 8 | 2 to 3 |
+| tuning_coverage, best offset | at most 41.5 MHz | 15.2 MHz | 13.6 MHz | 3.5 MHz | 3.0 MHz |
+| model_agreement | at most 10% | 0.26% | 0.30% | 0.24% | 0.50% |
+| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.59 | -110.45 | -111.58 | -111.04 |
+| disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 486.8 to 530.4 uA |
+| calibrated code | | 6 to 7 | 10 to 11 | 8 to 9 | 4 |
 
 The logic rows are met in the same run: `logic_bench` and `logic_reset` give 0 failures and 0
 unknown outputs, and the routed calibration logic has 0.631 ns of slack at the slow corner, 0.157 ns
 at the fast corner and no violations. `disabled_current` runs at tt and ff_cold at -40, 27 and
 125 C. The phase-noise row is a stretch row and prints a Leeson estimate of the model, not a
-simulation of phase noise; it misses its stretch bar by 0.01 dB at tt and 0.41 dB at ss_hot, and
-signoff reports a missed stretch row without failing it.
+simulation of phase noise, and gates nothing.
 
 The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
-search adds one code. At 125 C the core holds a margin of 1.5 only above about 378 mV at bank 4,
-which sets that aim (`doc/design_review.rst`, A1 and B1). `tuning_coverage` is after calibration:
-a prescan picks the bank code nearest 2441.5 MHz (bank 4 at tt, 1 at ss_hot and ss_cold, 7 at
-ff_cold) and the whole circuit then calibrates there from an EN edge.
+search adds one code. At 125 C the core holds a margin of 1.5 only above about 386 mV at bank 4,
+which sets that aim (`doc/design_review.rst`, A1, B1 and D1). The tail's base is 11 units and its
+bits 1, 2, 4 and 8 units of 106 uA, so full scale is 2.36 times the base rather than the 2:1 of
+the first plan: the current that reaches the trip spreads about 1.8 to 1 between bank 0 at ff_cold
+and bank 7 at ss_hot, and the unit keeps the amplitude step that the margin at ss_hot needs
+(design review D1 to D5). `tuning_coverage` is after calibration: a prescan picks the bank code
+nearest 2441.5 MHz (bank 4 at tt, 1 at ss_hot and ss_cold, 7 at ff_cold) and the whole circuit
+then calibrates there from an EN edge.
 
 With EN low, the detector's and the buffer's sinks and the comparator's preamplifier are cut and
 OUTP and OUTN sit at VDD (`disabled_outputs` met at every point). IBIAS, its copies and the core's
@@ -74,25 +77,26 @@ and moved the search by up to two codes, so the disabled IP still draws about 0.
 (`doc/failures.rst`, three attempts).
 
 Own rows that the design keeps (all in `signoff/yerva.toml`) include the common mode (no
-right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.056 of
-its start at ff_cold), the bank's Q (at least 38.7 at ss_hot), the tail current sigma (0.59% over
-30 samples at tt), the DAC's smallest step (0.970 of a mean step), the cascodes' and sinks'
-headroom, the device stress at the largest calibrated swing (0.9994 of the supply at ff_cold), bank
-code 0 at ff_cold (414.2 mV, margin 2.086) and a BANK step after DONE at ss_hot (the bank holds, and
-the second calibration at bank 7 gives 417.9 mV). Four own rows are open, as `signoff/pending`
-says: the core alone reaches a margin of 1.5 only above 340 mV at ss_hot (1.4315 there, and 377.6
-mV where it reaches 1.5), at bank 7 at ss_hot the calibrated margin is 1.478, and the disabled
-current.
+right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.040 of
+its start at ff_cold), the bank's Q (at least 38.5 at ss_hot), the tail current sigma (0.71% over
+30 samples at tt), the DAC's smallest step (0.975 of a mean step), the cascodes' and sinks'
+headroom, the device stress at the largest calibrated swing (0.9995 of the supply at ff_cold), bank
+code 0 at ff_cold (code 3, 440.9 mV, margin 2.115), a BANK step after DONE at ss_hot (the bank
+holds, and the second calibration at bank 7 gives code 13 and 419.9 mV) and the merged core
+against Magic's netlist of every finger (0.0005 to 0.0101% of the coil's loss in conductance, no
+difference in DC current). Four own rows are open, as `signoff/pending` says: the core alone
+reaches a margin of 1.5 only above 340 mV at ss_hot (1.4165 there, and 385.7 mV where it reaches
+1.5), at bank 7 at ss_hot the calibrated margin is 1.489, and the disabled current.
 
-The drawn core is signed off by `signoff run signoff/core.toml` (verdict SIGNOFF PASS, 61 s on 8
-cores): zero DRC errors, LVS matches on all four cells (the three leaves and their assembly,
-`yerva_core`), and three rows on the extracted core and its coil alone, with no other block in the
-deck (`nyquist_core` at tt, ss_hot and ff_cold). At full scale the tank loop has exactly one
-right-half-plane pair, the common mode has none at any code, and the opened core decays (pin
-current late over early 0.0014 to 0.0023). The margin over the tank's whole loss needs the
-detector and buffer, which are not drawn, so its row `core_margin_at_middle` (1.540 at ss_hot to
-2.017 at ff_cold at 400 mV) is judged in `signoff/yerva.toml` with the other rows of the whole IP.
-`doc/layout.png` shows the assembly.
+The drawn core is signed off by `signoff run signoff/core.toml` (verdict SIGNOFF PASS, about a
+minute on 8 cores): zero DRC errors, LVS matches on all four cells (the three leaves and their
+assembly, `yerva_core`), and three rows on the extracted core and its coil alone, with no other
+block in the deck (`nyquist_core` at tt, ss_hot and ff_cold). At full scale the tank loop has
+exactly one right-half-plane pair, the common mode has none at any code, and the opened core
+decays (pin current late over early 0.0028 to 0.0036). The margin over the tank's whole loss needs
+the detector and buffer, which are not drawn, so its row `core_margin_at_middle` (1.526 at ss_hot
+to 1.954 at ff_cold at 400 mV) is judged in `signoff/yerva.toml` with the other rows of the whole
+IP. `doc/layout.png` shows the assembly.
 
 ![core layout](doc/layout.png)
 
@@ -120,6 +124,7 @@ make vco         # whole circuit from an enable edge at tt, prints its figures
 make test        # what CI runs: RTL build, pytest, the RTL testbench and signoff run
 make mismatch    # recorded runs outside CI (doc/verification.rst)
 make crossings   # the same, at the crossings of the specification's ranges
+make banks       # bank codes 0 to 3 at ff_cold, and 0 and 1 at the fast corner hot
 ```
 
 `make nyquist`, `make tune`, `make trip`, `make describing`, `make buffer`, `make bank` and
@@ -224,30 +229,30 @@ committed.
 ## CI budget
 
 `make test` runs `signoff run` on `signoff/yerva.toml` and, beside it, on `signoff/core.toml`. The
-table counts every run of `signoff run -j 5 signoff/yerva.toml` from the times of its run folders,
-made with three other simulations on the machine, so all eight cores were busy. CPU is the sum of
-the runs' wall times. Each calibration's record ends 600 ns after DONE, so a whole-circuit run is
-shortest at ff_cold, where the search ends first.
+table counts every run of `signoff run -j 6 signoff/yerva.toml` from the times of its run folders,
+made with `signoff/core.toml` and two other simulations on the machine, so all eight cores were
+busy. CPU is the sum of the runs' wall times. Each calibration's record ends 600 ns after DONE, so
+a whole-circuit run is shortest at ff_cold, where the search ends first.
 
 | Bench | Runs | Time a run | CPU in all |
 |---|---|---|---|
-| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 2.3 to 4.4 min | 67.5 min |
-| tune (prescan, then 1 or 2 calibrations) | 4 | 4.4 to 5.1 min | 18.9 min |
-| model (block runs, describing transients, one whole circuit) | 4 | 4.8 to 6.4 min | 22.5 min |
-| bank_step, vco_bank0 | 1 each | 7.7 and 1.9 min | 9.5 min |
-| describing, nyquist | 4 each | 1.8 to 1.9 and 1.2 to 1.6 min | 12.5 min |
-| trip | 4 corners x 5 samples = 20 | 0.6 to 0.8 min | 13.2 min |
-| disabled | 2 corners x 3 temperatures = 6 | 0.4 to 0.7 min | 3.4 min |
-| tail, buffer, bank, stress, cm_kick | 34, 4, 4, 1, 1 | under 1 min | 1.0 min |
-| flow, logic, reset | 1 each | 1.1 min and seconds | 1.1 min |
-| faults (buffer width, DAC weight, search) | 3 | 26 s in all | 0.4 min |
+| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 2.8 to 4.4 min | 72.2 min |
+| tune (prescan, then 1 or 2 calibrations) | 4 | 4.4 to 4.9 min | 18.4 min |
+| model (block runs, describing transients, one whole circuit) | 4 | 5.3 to 6.2 min | 23.3 min |
+| bank_step, vco_bank0 | 1 each | 7.7 and 2.4 min | 10.1 min |
+| describing, nyquist | 4 each | 1.8 and 1.0 to 1.5 min | 12.0 min |
+| trip | 4 corners x 5 samples = 20 | 0.6 to 0.8 min | 13.8 min |
+| disabled | 2 corners x 3 temperatures = 6 | 0.6 to 0.9 min | 4.3 min |
+| tail, buffer, bank, merge, stress, cm_kick | 34, 4, 4, 4, 1, 1 | under 1 min | 1.5 min |
+| flow, logic, reset | 1 each | 1.2 min and seconds | 1.2 min |
+| faults (buffer width, DAC weight, finger merge, search) | 4 | 54 s in all | 0.9 min |
 
-That is 30 whole-circuit runs and about 150 CPU minutes, about 19 minutes on eight cores.
-bank_step, the longest single run, starts only after the locked rows' benches, because signoff
-starts benches in the order of their rows, so it ends the spec check. `signoff/core.toml`
-(extraction, DRC, LVS and `nyquist_core` at three corners) took 61 s and about 3 CPU minutes
-alone, and runs in the same time as the whole IP's. The build and the tests add about two
-minutes. On 2 cores a whole `.ci/run` should take about four times as long.
+That is 30 whole-circuit runs and about 158 CPU minutes, and the spec check took 27 minutes on
+eight cores shared as above. bank_step, the longest single run, starts only after the locked rows'
+benches, because signoff starts benches in the order of their rows, so it ends the spec check.
+`signoff/core.toml` (extraction, DRC, LVS and `nyquist_core` at three corners) takes about a
+minute and 3 CPU minutes alone, and runs in the same time as the whole IP's. The build and the
+tests add about two minutes. On 2 cores a whole `.ci/run` should take about four times as long.
 
 ## Documents
 
