@@ -78,10 +78,8 @@ def main():
         raise fixture.SimulationError(f"{EXTRACTED} is missing; run make extracted")
 
     merged = fixture.run(env["dir"], "merged", fixture.deck("merged core", body(vdd), control(vdd), vdd))
-    drawn_deck = "\n".join(["* core as extracted, every finger a device", f".include {env['header']}",
-                            f".include {EXTRACTED}", f".param vdd={vdd}", body(vdd), ".control",
-                            control(vdd), ".endc", ".end", ""])
-    drawn = fixture.run(env["dir"], "extracted", drawn_deck)
+    drawn = fixture.run(env["dir"], "extracted", fixture.deck("core as extracted, every finger a device",
+                                                             body(vdd), control(vdd), vdd, netlist=EXTRACTED))
     merged, drawn = figures(merged), figures(drawn)
 
     coil_loss = drawn["coil_loss_s"]

@@ -165,15 +165,46 @@ trip is a little higher could settle one code up, above 460 mV, and the mismatch
 run. The miss stands in ``signoff/pending`` (``crossing_ff_hot_trip``). The core alone misses its
 own row at 340 mV at that crossing (1.425) and at ss with low passives (1.400), as at ss_hot.
 
+Low bank codes
+--------------
+
+``make banks`` calibrates the whole IP from an EN edge at bank codes 0 to 3 at ff_cold, where the
+tank loses least, and at bank codes 0 and 1 at ff, 1.98 V and 125 C, where the trip is high and a
+code lifts the amplitude most (``benches/crossings.toml``, no mismatch, same build as the sign-off
+run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank code
+     - ff_cold: code, amplitude, margin
+     - ff, 1.98 V, 125 C: code, amplitude, margin
+   * - 0
+     - 3, 440.9 mV, 2.115
+     - 4, 439.5 mV, 1.668
+   * - 1
+     - 3, 427.6 mV, 2.047
+     - 5, 458.3 mV, 1.694
+   * - 2
+     - 3, 413.7 mV, 1.978
+     - not run
+   * - 3
+     - 4, 432.6 mV, 2.004
+     - not run
+
+Every case calibrates inside the amplitude row and settles by 0.46 us. Bank code 1 at ff, 1.98 V and
+125 C lands 1.7 mV under 460 mV, so a sample with its trip a little higher could settle above the
+row there. That point is outside the locked corners and its mismatch was not run.
+
 Device stress
 -------------
 
-``stress`` runs the whole IP with the logic static at bank 0 and code 1, the largest swing that
-calibrates (about 425 mV at ff_cold), and records every transistor's worst gate-source,
+``stress`` runs the whole IP with the logic static at bank 0 and code 3, the largest swing that
+calibrates (440.9 mV at ff_cold), and records every transistor's worst gate-source,
 drain-source and gate-drain voltage over the cycle. At ff_cold (1.98 V) the worst is 1.979 V, a
-driver gate between the logic's rail and VSS. The highest device voltages of the analog blocks
-are 1.31 V (pair, drain-source), 1.78 V (tail, a unit switch's gate-source), 1.14 V (bank, an off
-switch's gate-drain, which was 2.17 V before the bank's off state moved to VBK), 1.13 V (detector)
-and 1.20 V (buffer) (``signoff sim signoff/yerva.toml stress --corner ff_cold``, extracted core).
+driver's gate-drain between the logic's rail and VSS. The worst of each analog block is 1.772 V in
+the core (a tail unit switch's gate-source), 1.124 V in the detector and 1.175 V in the buffer
+(``signoff run -j 6 signoff/yerva.toml``, extracted core). The bank's off switches were at 2.17 V
+gate-drain before the bank's off state moved to VBK.
 No rating of the 1.8 V devices was found on this machine, so the row holds every device to the
 corner's own supply.

@@ -326,12 +326,12 @@ def spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
 
-def deck(title, body, control, vdd):
+def deck(title, body, control, vdd, netlist=None):
     env = corner()
     return "\n".join([
         f"* {title}",
         f".include {env['header']}",
-        f".include {env['netlist']}",
+        f".include {netlist or env['netlist']}",
         f".param vdd={vdd}",
         body,
         ".control",
