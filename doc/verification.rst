@@ -35,14 +35,18 @@ tail current with 30 samples at tt, and the whole circuit with 10 samples at ss_
    * - Run
      - Result
    * - ``signoff sim signoff/yerva.toml trip --corner tt --samples 30``
-     - trip 360.0 to 382.4 mV, sigma 5.45 mV (REFP - REFN = 105 mV)
+     - trip 360.0 to 382.4 mV, sigma 5.12 mV (REFP - REFN = 105 mV)
    * - ``signoff sim signoff/yerva.toml trip --corner ss_hot --samples 30``
-     - trip 363.0 to 387.3 mV, sigma 5.75 mV
+     - trip 365.9 to 389.2 mV, sigma 5.37 mV
    * - ``signoff sim signoff/yerva.toml tail --corner tt --samples 30``
-     - tail current at code 8 2.201 to 2.256 mA, sigma 0.59% (extracted tail)
+     - tail current at code 8 1.818 to 1.867 mA, sigma 0.71% (extracted tail)
    * - ``signoff sim signoff/yerva.toml vco --corner ss_hot --seed 7 --samples 10``
-     - all ten calibrate to codes 10 to 11, 393.9 to 416.2 mV, margin 1.514 to 1.553, settled by
-       0.664 us, cascode headroom 11.8 to 40.5 mV, sink headroom 46.8 to 60.3 mV
+     - all ten calibrate to codes 10 to 11, 403.2 to 432.8 mV, margin 1.520 to 1.573, settled by
+       0.664 us, cascode headroom 23.2 to 50.5 mV, sink headroom 59.4 to 79.0 mV
+
+These runs were made on the build of ``signoff run -j 6 signoff/yerva.toml``. With ``--corner
+ss_hot`` the vco run also holds ``main_band_typical`` to ss_hot, where bank 4 sits below the band
+by design, and that row reads missed there; signoff judges it at tt alone.
 
 Describing function of the core
 -------------------------------
