@@ -71,7 +71,8 @@ and VDD.
    * - RST_N
      - digital in
      - active low
-     - asynchronous reset of the logic
+     - asynchronous reset of the logic. Hold low until VDD and CLK are up, because the logic has
+       no power-on reset.
    * - EN
      - digital in
      - active high
@@ -182,6 +183,9 @@ Further rules:
   until EN is dropped and raised again. BANK is not synchronised and must be stable around edge 3.
 - RST_N low clears the logic at once, including the bank copy (bank code 0). EN high when RST_N is
   released counts as a rising EN.
+- The registers have no power-on reset. Hold RST_N low until VDD and CLK are up. With RST_N tied
+  high the logic can come up idle or holding any code, and stays so until EN is held low for two
+  clock cycles and raised again.
 
 Power-down
 ----------

@@ -149,7 +149,7 @@ make flow-png     # redraws doc/flow.png from the routed block
 | IBIAS | analog in | 10 uA reference current into a diode to VSS, sunk also while EN is low |
 | REFP, REFN | analog in | REFN = VDD - 0.150 V, REFP = REFN + 0.105 V, through up to 1 kohm |
 | CLK | digital in | 40 MHz, 1.8 V CMOS |
-| RST_N, EN | digital in | asynchronous reset; a rising EN, or EN high when reset is released, starts a calibration |
+| RST_N, EN | digital in | asynchronous reset, held low until VDD and CLK are up, because the logic has no power-on reset; a rising EN, or EN high when reset is released, starts a calibration |
 | BANK[2:0] | digital in | capacitor bank code, sampled at each start |
 | CODE[3:0], DONE, FAIL | digital out | calibrated code and status; FAIL is asserted when the first trip is at code 15 or no code trips |
 
