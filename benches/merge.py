@@ -18,13 +18,15 @@ CODES = (0, 15)
 def body(vdd):
     bank = "\n".join(f"VB{k} b{k} 0 {vdd if (BANK >> k) & 1 else 0}" for k in range(3))
     bits = "\n".join(f"VD{k} d{k} 0 0" for k in range(4))
+    reference = "\n".join(fixture.vco_lines(["XMREF"]))
     return f"""
 .include {fixture.ROOT}/benches/models/coil.spice
 
 * BIAS AND CONTROLS
 VDD vdd 0 {vdd}
+VSS vss 0 0
 IIB vdd ibias 10u
-XMREF ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+{reference}
 VTAILON tailon 0 {vdd}
 {bits}
 {bank}
@@ -34,7 +36,7 @@ VTAILON tailon 0 {vdd}
 * the junction and body losses of every device on the tank and source nodes.
 VTP tankp 0 DC {vdd} AC 0.5
 VTN tankn 0 DC {vdd} AC 0.5 180
-XCORE tankp tankn ibias tailon d0 d1 d2 d3 b0 b1 b2 vdd 0 yerva_core
+XCORE tankp tankn ibias tailon d0 d1 d2 d3 b0 b1 b2 vdd vss yerva_core
 
 * COIL ALONE, FOR THE SCALE OF THE LOSS
 VCT ct 0 0

@@ -118,7 +118,7 @@ def test_missing_ends_fails():
 # the corner threshold, so only a merge that keeps the finger and repeats it matches the fingers
 # at 2.44 GHz and at a skewed corner.
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+KIT = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 
 def drain_admittance(tmp_path, row, corner, temperature):
