@@ -250,9 +250,9 @@ cases by hand and in small decks of its own.
    * - B3
      - At ss_hot and bank 7 the calibrated code holds a margin below 1.5.
      - low
-     - Recorded as a miss of the own row ``bank_step_margin`` (1.478) after three attempts, which
-       ``doc/failures.rst`` gives. Bank 7 runs at 2.239 GHz, out of band at that corner, where
-       ``tune`` picks bank 1.
+     - Recorded as a miss of the own row ``bank_step_margin`` (1.489, ``signoff run -j 6
+       signoff/yerva.toml``, ss_hot) after three attempts, which ``doc/failures.rst`` gives. Bank 7
+       runs at 2.230 GHz, out of band at that corner, where ``tune`` picks bank 1.
      - ``bank_step`` at ss_hot (the second calibration at bank 7).
    * - B4
      - The note's table was made with the detector and buffer at half current (before the NB copy)
