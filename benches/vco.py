@@ -42,6 +42,7 @@ def main():
     print(f"cal_code = {result.code}")
     print(f"done = {result.done}")
     print(f"fail = {result.fail}")
+    print(f"calibrated = {int(result.done == 1 and result.fail == 0)}")
     print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
     # 99 us stands for an amplitude that never settles in the band, so the row fails there.
     print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")

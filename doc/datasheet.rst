@@ -307,9 +307,11 @@ What was not run
   at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
 - The crossings of the specification's ranges (``make crossings``, ``doc/verification.rst``) were
   run without mismatch. At the fast, hot, 1.62 V crossing the trip is 396.9 mV, above the design's
-  own 394 mV bound, and the calibrated amplitude 455.0 mV, so a sample whose trip sits higher could
-  settle one code up, above 460 mV. That case was not run, and the crossing stands in
-  ``signoff/pending``.
+  own 394 mV bound, and bank code 0 calibrates at code 5 and 459.1 mV. A mismatch sample there
+  settles above 460 mV, outside the amplitude row: two of five samples of another draw give 461.8
+  and 462.5 mV (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --at vdd=1.62 --at
+  temp=125 --seed 7 --samples 5``), and signoff's own five give 425.4 to 459.0 mV (own row
+  ``fast_hot_bank0_amplitude``). The crossing stands in ``signoff/pending``.
 - The wiring between the three core cells, to the coil pads, the detector and the buffer is not
   drawn. It stands in the netlist as the wire estimates CWTP, CWTN, CWSP and CWSN.
 - The detector, comparator, buffer and drivers keep the kit's schematic form, one device with nf
