@@ -121,15 +121,12 @@ crossings: rtl extracted
 	    --out $(CROSSINGS)/$$bench-$$corner; \
 	done; done
 
-# Bank codes 0 to 3 where the tank loses least, at ff_cold and at the fast corner's top supply hot
+# Bank codes 0 to 3 at ff_cold, where the tank loses least. At ff and 125 C the same bank codes are
+# own rows of the sign-off run, with mismatch.
 BANKS := build/banks
 banks: rtl extracted
 	-for bench in vco_bank0 vco_bank1 vco_bank2 vco_bank3; do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ff_cold --samples 0 --out $(BANKS)/$$bench-ff_cold & \
-	done; wait
-	-for bench in vco_bank0 vco_bank1; do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ff_cold --at temp=125 --samples 0 \
-	    --out $(BANKS)/$$bench-ff_hot_1v98 & \
 	done; wait
 
 clean:

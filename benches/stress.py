@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from yerva import fixture, measure, stress
 
-CODE = 3        # the calibrated code at bank 0 at ff_cold, about 441 mV, the most that calibrates
+CODE = 3        # one code above where bank 0 calibrates at ff_cold (code 2), so above every calibrated swing there
 BANK = 0        # every bank switch off, so each sees the tank's swing through its plate
 STOP = 150e-9
 RECORD = 5e-9

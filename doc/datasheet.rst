@@ -8,7 +8,8 @@ sets the current, so full scale is 2.36 times the base, wider than the specifica
 because the current that reaches the trip spreads about 1.8 to 1 over corners and bank codes
 (``doc/design_review.rst``, D1 to D5).
 A full-wave peak detector and a StrongARM comparator compare the tank swing with a threshold near
-375 mV, and source followers buffer the tank to the mixer's LO input.
+351 mV at tt, which rises to some 370 mV at 125 C, and source followers buffer the tank to the
+mixer's LO input.
 
 The tail current is calibrated at every rising EN. The logic starts at DAC code 0, dwells three
 clock cycles at each code, stops at the first code where the comparator trips and then adds one
@@ -202,7 +203,7 @@ IBIAS, its two copies (NB for the detector, NBB for the buffer) and the core's o
 biased while EN is low. Their gates hold some 13 pF, and cutting them, or cutting the core's mirrors
 at their drains, disturbs IBIAS for some 0.6 us after an enable, which moves the search by several
 codes (``doc/failures.rst``). The IP therefore draws 477 to 530 uA with EN low (``disabled`` in
-``signoff run -j 6 signoff/yerva.toml``, tt and ff_cold at -40, 27 and 125 C), not leakage alone, and
+``signoff run -j 7 signoff/yerva.toml``, tt and ff_cold at -40, 27 and 125 C), not leakage alone, and
 ``disabled_current`` (10 uA at most) is open in ``signoff/pending``. IBIAS keeps sinking the 10 uA
 of its source.
 
@@ -285,9 +286,9 @@ Liberty for sky130hd. The slow corner is therefore 25 C cooler than ss_hot. In
 Device voltage stress
 ---------------------
 
-The ``stress`` bench holds the logic static at bank code 0 and code 3, the largest swing that
-calibrates at ff_cold, and records the worst gate-source, drain-source and gate-drain voltage of
-every transistor over the cycle. No rating of the 1.8 V devices was found on this machine, so the
+The ``stress`` bench holds the logic static at bank code 0 and code 3, one code above where bank
+code 0 calibrates at ff_cold, so its swing is above every calibration there, and records the worst
+gate-source, drain-source and gate-drain voltage of every transistor over the cycle. No rating of the 1.8 V devices was found on this machine, so the
 design's row ``device_stress`` holds every device to the corner's own supply.
 
 .. include:: stress.inc
@@ -303,15 +304,13 @@ What was not run
   the last code step. The 20 ``vco`` records of a sign-off run that still ran to a fixed 1.9 us
   give the same amplitude within 0.05 mV and the same carrier within 0.01 MHz in that window as
   in their last 300 ns. Drifts slower than that after DONE are not seen by the benches.
-- Mismatch is simulated in ``vco`` and ``trip`` (five samples a corner), in ``tail`` (30 samples
-  at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
+- Mismatch is simulated in ``vco`` and ``trip`` (five samples a corner), in ``vco_bank0`` to
+  ``vco_bank3`` at ff and 125 C (five samples at 1.62 V and five at 1.98 V), in ``tail`` (30
+  samples at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
 - The crossings of the specification's ranges (``make crossings``, ``doc/verification.rst``) were
-  run without mismatch. At the fast, hot, 1.62 V crossing the trip is 396.9 mV, above the design's
-  own 394 mV bound, and bank code 0 calibrates at code 5 and 459.1 mV. A mismatch sample there
-  settles above 460 mV, outside the amplitude row: two of five samples of another draw give 461.8
-  and 462.5 mV (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --at vdd=1.62 --at
-  temp=125 --seed 7 --samples 5``), and signoff's own five give 425.4 to 459.0 mV (own row
-  ``fast_hot_bank0_amplitude``). The crossing stands in ``signoff/pending``.
+  run without mismatch, except ff at 125 C above. The thinnest is ss at 1.62 V and 125 C with the
+  passives low, whose calibrated code holds a margin of 1.509 at bank 4 without mismatch and 1.509
+  to 1.567 over five mismatch samples (``doc/verification.rst``).
 - The wiring between the three core cells, to the coil pads, the detector and the buffer is not
   drawn. It stands in the netlist as the wire estimates CWTP, CWTN, CWSP and CWSN.
 - The detector, comparator, buffer and drivers keep the kit's schematic form, one device with nf

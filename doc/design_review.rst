@@ -133,7 +133,7 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
        core holds 1.5 at 125 C (``doc/failures.rst``, attempt 2). This changed the plan, so it had
        its own review (B1 to B7 below).
      - ``vco`` at the four corners with five samples each, extracted core: ss_hot codes 10 to 11,
-       396.2 to 417.0 mV, margin 1.517 to 1.554. The describing table is in
+       403.5 to 426.3 mV, margin 1.520 to 1.561. The describing table is in
        ``doc/verification.rst``.
    * - A2
      - ``describing`` drove 2.44 GHz at every corner, while the slow corners run near 2.31 GHz.
@@ -195,7 +195,7 @@ crossings. Each finding was fixed as below. Figures are from the schematic.
      - low
      - Bulks go to VSS. The bank's off-state nodes sit one threshold below VDD (VBK).
      - Own row ``device_stress`` from the new ``stress`` bench (worst Vgs, Vds, Vgd of every device
-       over the ff_cold cycle at the largest calibrated swing). The table is in
+       over the ff_cold cycle at bank 0, one code above its calibrated code). The table is in
        ``doc/verification.rst``.
    * - A11
      - Documents disagreed with the netlists (R6's 1 nV, the bank unit).
@@ -234,9 +234,10 @@ cases by hand and in small decks of its own.
        nominal off centre, and no room for a 3 sigma threshold error at the fast corners, where a
        low code's step is about 7%.
      - high
-     - REFP - REFN went to 105 mV and the replica followers to 1.5 times a detector device's
-       density, so T is about 375 mV at tt and rises with temperature, where the margin needs it.
-       The window is still narrow, so it is checked with mismatch at every corner.
+     - REFP - REFN went to 105 mV, and T rises with temperature, where the margin needs it. With
+       the replica followers at 1.2 times a detector device's density and 1.3 pF coupling caps
+       (D6), T is about 351 mV at tt and 369 mV at ss_hot. The window is still narrow, so it is
+       checked with mismatch at every corner.
      - ``trip`` with five samples at every corner and the crossings, 30 at tt and ss_hot
        (``make mismatch``), and ``vco`` with five samples at every corner.
    * - B2
@@ -250,9 +251,9 @@ cases by hand and in small decks of its own.
    * - B3
      - At ss_hot and bank 7 the calibrated code holds a margin below 1.5.
      - low
-     - Recorded as a miss of the own row ``bank_step_margin`` (1.489, ``signoff run -j 6
+     - Recorded as a miss of the own row ``bank_step_margin`` (1.454 at code 12, ``signoff run -j 7
        signoff/yerva.toml``, ss_hot) after three attempts, which ``doc/failures.rst`` gives. Bank 7
-       runs at 2.230 GHz, out of band at that corner, where ``tune`` picks bank 1.
+       runs at 2.228 GHz, out of band at that corner, where ``tune`` picks bank 1.
      - ``bank_step`` at ss_hot (the second calibration at bank 7).
    * - B4
      - The note's table was made with the detector and buffer at half current (before the NB copy)
@@ -306,7 +307,7 @@ only the specification and that plan, who worked the cases by hand and ran no si
        window for T reaches down to 324 mV.
      - high
      - None in the circuit, because the unit current and so the step at ss_hot are kept, and the
-       bound is the one that B1 set. T is 378.5 mV at ss_hot without mismatch.
+       bound is the one that B1 set. T is 368.8 mV at ss_hot without mismatch.
      - ``trip`` with five samples at ss_hot (own row ``detector_trip``) and ``vco`` with five
        samples at ss_hot (``startup_margin``).
    * - D2
@@ -316,16 +317,16 @@ only the specification and that plan, who worked the cases by hand and ran no si
      - medium
      - None. The terms add as a root sum of squares to about 4.2%, which gives 456 mV. The step
        at bank 0 is set by the unit that ss_hot needs (D1).
-     - ``vco_bank0`` at ff_cold without mismatch: code 3 and 440.9 mV, the high end of the
-       two-step window (own row ``bank0_amplitude``).
+     - ``vco_bank0`` at ff_cold without mismatch: code 2 and 405.9 mV (own row
+       ``bank0_amplitude``). At ff and 125 C, where the trip is higher, see D6.
    * - D3
      - The codes that the plan expected at ff_cold and at bank 7 were extrapolated below the lowest
        measured current or taken from the model.
      - medium
      - Measured on transistors with the new DAC.
-     - ``signoff sim signoff/yerva.toml vco --corner C --samples 0``: codes 6 (tt), 10 (ss_hot),
-       8 (ss_cold) and 4 (ff_cold) at bank 4, 3 at bank 0 and ff_cold (``vco_bank0``), and 13 at
-       bank 7 and ss_hot (``bank_step``).
+     - ``signoff run -j 7 signoff/yerva.toml``: codes 6 (tt), 10 to 11 (ss_hot), 7 to 8
+       (ss_cold) and 3 (ff_cold) at bank 4 over five samples, 2 at bank 0 and ff_cold
+       (``vco_bank0``), and 12 at bank 7 and ss_hot (``bank_step``).
    * - D4
      - The plan's search time (trip by code 12, DONE by 1.0 us) no longer covers a trip at code 13
        or 14, which takes up to 1.125 us.
@@ -333,7 +334,7 @@ only the specification and that plan, who worked the cases by hand and ran no si
      - The budget is trip by code 14, DONE by 1.15 us and settled by 1.35 us, inside the 1.5 us
        row.
      - ``startup_time`` at every corner and ``bank_step_startup_time`` (0.814 us at bank 7,
-       code 13).
+       code 12).
    * - D5
      - The old full scale was given as 30 units times 98 uA, but the tail bench reads 2.871 mA at
        tt, and full scale now draws 2 x 2.504 mA, above the 5 mA core budget.
@@ -342,6 +343,12 @@ only the specification and that plan, who worked the cases by hand and ran no si
        tail bench prints. The 5 mA core budget holds at the calibrated code, and the span
        departure is stated in this table and in the datasheet.
      - ``tail`` at every corner, ``supply_current`` at tt.
+   * - D6
+     - At ff and 125 C, bank codes 0 to 3, mismatch settled the calibration above 460 mV.
+     - high
+     - Trip nearly independent of the MIM corner: 1.3 pF coupling, 1 pF hold, replica density 1.2
+       (``doc/failures.rst``).
+     - Own rows ``fast_hot_bank*``.
 
 Changes to the architecture
 ---------------------------
@@ -356,10 +363,12 @@ and none eases a limit.
   about 10 mV on DET - REP.
 - The detector's gates are AC-coupled and biased from REFN (case C1 above), so the bench supplies
   REFN = VDD - 0.150 V and REFP = REFN + 0.105 V, each through 1 kohm.
-- The trip threshold is about 375 mV at tt, not 357 mV, and the replica and reference followers run
-  at 1.5 times a detector device's density, so the threshold rises by about 20 mV from -40 to
-  125 C. At 125 C the core holds a margin of 1.5 only above about 390 mV at bank 4, so the
-  calibrated amplitude (trip code plus one) must land there (finding B1).
+- The trip threshold is about 351 mV at tt, not 357 mV, and the replica and reference followers run
+  at 1.2 times a detector device's density, so the threshold rises by about 29 mV from -40 to
+  125 C, more than the plan's plus or minus 3%. At 125 C the core holds a margin of 1.5 only above
+  about 390 mV at bank 4, so the calibrated amplitude (trip code plus one) must land there
+  (finding B1). The detector's coupling caps are 1.3 pF, some thirty times the gate's load, so the
+  MIM corner moves the trip by under 3 mV (D6).
 - Each tail side has a cascode between its source node and the switched sinks, biased from a
   quarter-density diode (finding A1). The VG bias is a replica of the pair inside
   ``yerva_colpitts`` whose source sits on a diode-connected device.

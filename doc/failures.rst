@@ -366,7 +366,55 @@ where the documents gave 5 to 6, 11 to 12, 8 and 2 to 3, and code 0 already trip
 
 The base of the tail DAC went from 15 to 11 units with the bits unchanged (design review D1 to
 D5), so the lowest code stays under the trip where the tank loses least and the amplitude step at
-ss_hot, where the margin needs it, keeps its size. At ff_cold and bank 0 the IP now calibrates to
+ss_hot, where the margin needs it, keeps its size. At ff_cold and bank 0 the IP then calibrated to
 code 3 and 440.9 mV (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --samples 0``).
 The tail array keeps an even column count, because the NT spine and the cascodes sit on its centre
 line, and with 52 units in six rows of ten the slots left over stay empty at the corners.
+
+Calibrated amplitude near 460 mV at the fast corner hot
+-------------------------------------------------------
+
+At ff, 1.62 V and 125 C with the passives low, bank code 0 calibrated at code 5 and 459.1 mV
+without mismatch, and two of five mismatch samples of one draw settled at 461.8 and 462.5 mV,
+above the amplitude row (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --at vdd=1.62
+--at temp=125 --seed 7 --samples 5``). signoff's own five samples gave 425.4 to 459.0 mV there and
+at most 458.2 mV at bank codes 1 to 3 and at 1.98 V (own rows ``fast_hot_bank*``).
+
+The search ends one code above the first code whose amplitude reaches the trip, so the calibrated
+amplitude lies between the trip plus one step and the trip plus two. At ff and 125 C a step is some
+35 mV (codes 3 to 5 at bank 0) and the trip was the highest of all: 396.9 mV with the passives low
+against 380.5 mV with them high and 378.5 mV at ss_hot (``trip``, no mismatch). Most of that
+16.4 mV spread over the passive corner came from the detector's coupling cap, 220 fF against some
+40 fF of gate, whose share of the swing the MIM corner (plus or minus 11%) moved by 1.7%. In
+analysis runs on scratch copies at ff, 1.62 V, 125 C, passives low, sizing the coupling caps to
+cancel the low MIM corner lowered the trip by 6.9 mV and sizing the hold cap so lowered it by
+1.0 mV.
+
+Attempt 1 took the coupling caps to 0.86 pF and the hold cap to 0.6 pF, and put the replica and
+reference followers at 1.14 times the detector's density (seven units at 40 uA) so that the trip
+at ss_hot stayed at 379.4 mV. The trip at ff, 1.62 V, 125 C fell to 385.1 mV, but bank code 0
+still calibrated at code 5 and 458.7 mV in three of signoff's five samples there, because code 3
+reaches some 386 mV (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --at vdd=1.62
+--at temp=125 --samples 5`` on a scratch copy). A trial with a four times larger preamplifier and
+twice the reference and replica followers, to narrow the trip's mismatch, slowed DET's settling in
+the trip bench to 55 ns with the resistors high and was dropped without a whole-circuit run.
+
+Attempt 2 is the design now: coupling caps of 1.3 pF (0.97 of the swing, the gate's share moved
+by about 0.3% over the MIM corner), a 1 pF hold cap, the bias resistors at 35 kohm so that the
+detector's loss on the tank stays near 38 kohm at tt, and the followers at 1.2 times the
+detector's density (ten units at 60 uA). Without mismatch the trip is 351.1 mV at tt, 368.8 mV at
+ss_hot, 339.5 mV at ss_cold and 342.2 mV at ff_cold, and 373.4 mV with the passives low and
+370.7 mV with them high at ff, 1.62 V, 125 C (``signoff sim signoff/yerva.toml trip --corner C
+--samples 0``, and ``benches/crossings.toml`` for the passives high). Less of the replica's PTAT
+offset is left, so the trip rises by some 29 mV from -40 to 125 C instead of 18.5 mV, which lowers
+the calibrated amplitude at the cold corners, where the margin is largest.
+
+In ``signoff run -j 7 signoff/yerva.toml`` the 40 samples at ff and 125 C (bank codes 0 to 3, both
+supply ends) calibrate at 404.0 to 443.5 mV with DONE high and FAIL low, and the draw that failed
+(``--seed 7``, bank code 0, 1.62 V) gives code 4 and 418.2 to 428.2 mV. Every row that held still
+holds. Two figures moved the wrong way. The lower trip at ss_hot makes the second calibration at
+bank 7 (own row ``bank_step_margin``, a listed miss) trip one code earlier, at code 12 with
+397.6 mV and a margin of 1.454 against 1.489 at code 13, a figure 2.4% worse, under the tenth that
+would have ruled the change out. And ss at 1.62 V and 125 C with the passives low, whose trip had
+been the highest but one (393.9 mV), now trips at 371.4 mV and calibrates at code 6 with a margin
+of 1.509 against 1.570 (``make crossings``).

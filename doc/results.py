@@ -114,9 +114,13 @@ def read_values(spec, names):
             corner = corner_of(line["where"], names)
             if corner is None:
                 raise RunError(f"{path}:{number}: {line['where']!r} names no corner of the configuration")
-            note = line["where"].partition(",")[2].strip()      # a statistic's, such as sigma/mean of 30 samples
+            where, _, note = line["where"].partition(",")       # note: a statistic's, such as sigma/mean of 30 samples
+            # the point that an 'at' sets inside the corner, such as temp=125 vdd=1.62, and the sample
+            sample = re.search(r"\s*sample \d+$", where)
+            point = where[len(corner):sample.start() if sample else len(where)].strip()
             values.setdefault(line["row"], []).append({"corner": corner, "value": value, "unit": line["unit"],
-                                                       "note": note})
+                                                       "note": note.strip(), "point": point,
+                                                       "sampled": sample is not None})
     return values
 
 
@@ -270,6 +274,10 @@ def corner_cell(entries, corner, judged, run, unit, full):
     notes = sorted({entry["note"] for entry in entries} - {""})
     if notes:
         return f"{span(entries, unit)} ({'; '.join(notes)})"
+    points = sorted({entry["point"] for entry in entries} - {""})
+    if points:
+        what = "samples" if any(entry["sampled"] for entry in entries) else "values"
+        return f"{span(entries, unit)} ({len(entries)} {what} at {' and '.join(points)})"
     return span(entries, unit) + f" ({len(entries)} samples)" * (len(entries) > 1 and full)
 
 

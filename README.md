@@ -33,26 +33,26 @@ below is simulated on its extracted netlist (capacitance only, Magic's, with eac
 parallel fingers written as one finger repeated N times, which the own rows `merged_core_loss` and
 `merged_core_current` hold to Magic's netlist of every finger); the detector, comparator, buffer, drivers and top level are schematics with junction areas
 and estimated wire loads. Each range is over the five fixed-seed mismatch samples that sign-off
-runs at that corner, all from one run of `signoff run -j 6 signoff/yerva.toml` (verdict OPEN).
+runs at that corner, all from one run of `signoff run -j 7 signoff/yerva.toml` (verdict OPEN).
 `signoff/pending` lists every row that is not met, with its reason, and `doc/verification.rst`
 keeps the runs that CI does not make. The datasheet, `doc/datasheet.rst`, is the document to read
 first. It has every row at every corner with its source, typed by `make results` from that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 340 to 460 mV | 402.9 to 432.8 mV | 401.2 to 430.7 mV | 389.2 to 413.4 mV | 415.3 to 423.6 mV |
-| startup_time | at most 1.5 us | 0.364 us | 0.663 us | 0.514 us | 0.213 us |
-| purity | at most -40 dBc | -77.5 dBc | -77.8 dBc | -78.5 dBc | -76.3 dBc |
-| main_band_typical | 2.400 to 2.483 GHz | 2.4258 to 2.4298 GHz | | | |
-| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3202 to 2.3240 GHz | 2.3359 to 2.3396 GHz | 2.5368 to 2.5381 GHz |
-| supply_current | at most 12 mA | 5.85 to 6.22 mA | | | |
-| startup_margin | at least 1.5 | 1.724 to 1.790 | 1.517 to 1.570 | 1.817 to 1.874 | 1.927 to 1.949 |
+| amplitude | 340 to 460 mV | 403.0 to 410.7 mV | 403.5 to 426.3 mV | 370.1 to 391.1 mV | 384.8 to 393.5 mV |
+| startup_time | at most 1.5 us | 0.364 us | 0.664 us | 0.514 us | 0.213 us |
+| purity | at most -40 dBc | -77.5 dBc | -77.8 dBc | -78.6 dBc | -76.3 dBc |
+| main_band_typical | 2.400 to 2.483 GHz | 2.4243 to 2.4250 GHz | | | |
+| main_single_mode | 2.25 to 2.65 GHz | as above | 2.3189 to 2.3210 GHz | 2.3319 to 2.3353 GHz | 2.5301 to 2.5314 GHz |
+| supply_current | at most 12 mA | 5.85 to 6.04 mA | | | |
+| startup_margin | at least 1.5 | 1.722 to 1.739 | 1.520 to 1.561 | 1.769 to 1.820 | 1.844 to 1.868 |
 | fullscale_single_pair | exactly 1 | 1 | 1 | 1 | 1 |
-| tuning_coverage, best offset | at most 41.5 MHz | 15.2 MHz | 13.6 MHz | 3.5 MHz | 3.0 MHz |
-| model_agreement | at most 10% | 0.26% | 0.30% | 0.24% | 0.50% |
-| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.59 | -110.45 | -111.58 | -111.04 |
-| disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 486.8 to 530.4 uA |
-| calibrated code | | 6 to 7 | 10 to 11 | 8 to 9 | 4 |
+| tuning_coverage, best offset | at most 41.5 MHz | 16.6 MHz | 15.0 MHz | 2.3 MHz | 2.8 MHz |
+| model_agreement | at most 10% | 0.56% | 0.10% | 0.46% | 1.06% |
+| phase_noise (stretch, model estimate) | at most -110 dBc/Hz | -110.59 | -110.45 | -111.19 | -110.59 |
+| disabled_current (own row, open) | at most 10 uA | 476.8 to 488.3 uA | | | 486.9 to 530.4 uA |
+| calibrated code | | 6 | 10 to 11 | 7 to 8 | 3 |
 
 The logic rows are met in the same run: `logic_bench` and `logic_reset` give 0 failures and 0
 unknown outputs, and the routed calibration logic has 0.631 ns of slack at the slow corner, 0.157 ns
@@ -60,9 +60,9 @@ at the fast corner and no violations. `disabled_current` runs at tt and ff_cold 
 125 C. The phase-noise row is a stretch row and prints a Leeson estimate of the model, not a
 simulation of phase noise, and gates nothing.
 
-The calibration aims at the middle of the amplitude row: the comparator trips near 375 mV and the
-search adds one code. At 125 C the core holds a margin of 1.5 only above about 386 mV at bank 4,
-which sets that aim (`doc/design_review.rst`, A1, B1 and D1). The tail's base is 11 units and its
+The calibration aims at the middle of the amplitude row: the comparator trips near 351 mV at tt
+and 369 mV at ss_hot, and the search adds one code. At 125 C the core holds a margin of 1.5 only
+above about 386 mV at bank 4, which sets that aim (`doc/design_review.rst`, A1, B1 and D1). The tail's base is 11 units and its
 bits 1, 2, 4 and 8 units of 106 uA, so full scale is 2.36 times the base rather than the 2:1 of
 the first plan: the current that reaches the trip spreads about 1.8 to 1 between bank 0 at ff_cold
 and bank 7 at ss_hot, and the unit keeps the amplitude step that the margin at ss_hot needs
@@ -80,13 +80,15 @@ Own rows that the design keeps (all in `signoff/yerva.toml`) include the common 
 right-half-plane pair at any code, and a 1 mV common-mode kick at full scale decays to 0.040 of
 its start at ff_cold), the bank's Q (at least 38.5 at ss_hot), the tail current sigma (0.71% over
 30 samples at tt), the DAC's smallest step (0.975 of a mean step), the cascodes' and sinks'
-headroom, the device stress at the largest calibrated swing (0.9995 of the supply at ff_cold), bank
-code 0 at ff_cold (code 3, 440.9 mV, margin 2.115), a BANK step after DONE at ss_hot (the bank
-holds, and the second calibration at bank 7 gives code 13 and 419.9 mV) and the merged core
-against Magic's netlist of every finger (0.0005 to 0.0101% of the coil's loss in conductance, no
-difference in DC current). Four own rows are open, as `signoff/pending` says: the core alone
-reaches a margin of 1.5 only above 340 mV at ss_hot (1.4165 there, and 385.7 mV where it reaches
-1.5), at bank 7 at ss_hot the calibrated margin is 1.489, and the disabled current.
+headroom, the device stress at bank 0 one code above its calibrated code (0.9995 of the supply at
+ff_cold), bank code 0 at ff_cold (code 2, 405.9 mV, margin 2.005), bank codes 0 to 3 at ff and
+125 C at both supply ends with five mismatch samples each (404.0 to 443.5 mV, DONE high and FAIL
+low in all 40, settled by 0.52 us), a BANK step after DONE at ss_hot (the bank holds, and the
+second calibration at bank 7 gives code 12 and 397.6 mV) and the merged core against Magic's
+netlist of every finger (0.0005 to 0.0101% of the coil's loss in conductance, no difference in DC
+current). Four own rows are open, as `signoff/pending` says: the core alone reaches a margin of
+1.5 only above 340 mV at ss_hot (1.4159 there, and 386.1 mV where it reaches 1.5), at bank 7 at
+ss_hot the calibrated margin is 1.454, and the disabled current.
 
 The drawn core is signed off by `signoff run signoff/core.toml` (verdict SIGNOFF PASS, about a
 minute on 8 cores): zero DRC errors, LVS matches on all four cells (the three leaves and their
@@ -94,8 +96,8 @@ assembly, `yerva_core`), and three rows on the extracted core and its coil alone
 block in the deck (`nyquist_core` at tt, ss_hot and ff_cold). At full scale the tank loop has
 exactly one right-half-plane pair, the common mode has none at any code, and the opened core
 decays (pin current late over early 0.0028 to 0.0036). The margin over the tank's whole loss needs
-the detector and buffer, which are not drawn, so its row `core_margin_at_middle` (1.526 at ss_hot
-to 1.954 at ff_cold at 400 mV) is judged in `signoff/yerva.toml` with the other rows of the whole
+the detector and buffer, which are not drawn, so its row `core_margin_at_middle` (1.525 at ss_hot
+to 1.952 at ff_cold at 400 mV) is judged in `signoff/yerva.toml` with the other rows of the whole
 IP. `doc/layout.png` shows the assembly.
 
 ![core layout](doc/layout.png)
@@ -229,30 +231,32 @@ committed.
 ## CI budget
 
 `make test` runs `signoff run` on `signoff/yerva.toml` and, beside it, on `signoff/core.toml`. The
-table counts every run of `signoff run -j 6 signoff/yerva.toml` from the times of its run folders,
-made with `signoff/core.toml` and two other simulations on the machine, so all eight cores were
-busy. CPU is the sum of the runs' wall times. Each calibration's record ends 600 ns after DONE, so
-a whole-circuit run is shortest at ff_cold, where the search ends first.
+table counts every run of `signoff run -j 7 signoff/yerva.toml` from the times of its run folders.
+That run shared the eight cores with `make crossings`, the trip and whole-circuit runs of `make
+mismatch`, `make banks` and `make model-table`, some fifteen simulations at once, so each time is
+about twice what a run takes with one core of its own. CPU is the sum of the runs' wall times.
+Each calibration's record ends 600 ns after DONE, so a whole-circuit run is shortest at ff_cold,
+where the search ends first.
 
 | Bench | Runs | Time a run | CPU in all |
 |---|---|---|---|
-| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 2.8 to 4.4 min | 72.2 min |
-| tune (prescan, then 1 or 2 calibrations) | 4 | 4.4 to 4.9 min | 18.4 min |
-| model (block runs, describing transients, one whole circuit) | 4 | 5.3 to 6.2 min | 23.3 min |
-| bank_step, vco_bank0 | 1 each | 7.7 and 2.4 min | 10.1 min |
-| describing, nyquist | 4 each | 1.8 and 1.0 to 1.5 min | 12.0 min |
-| trip | 4 corners x 5 samples = 20 | 0.6 to 0.8 min | 13.8 min |
-| disabled | 2 corners x 3 temperatures = 6 | 0.6 to 0.9 min | 4.3 min |
-| tail, buffer, bank, merge, stress, cm_kick | 34, 4, 4, 4, 1, 1 | under 1 min | 1.5 min |
-| flow, logic, reset | 1 each | 1.2 min and seconds | 1.2 min |
-| faults (buffer width, DAC weight, finger merge, search) | 4 | 54 s in all | 0.9 min |
+| vco (whole circuit, then .ac and .op) | 4 corners x 5 samples = 20 | 5.5 to 10.0 min | 148.7 min |
+| vco_bank0 to vco_bank3 at ff and 125 C | 4 bank codes x 2 supplies x 5 samples = 40, and bank 0 once at ff_cold | 2.9 to 7.0 min | 198.0 min |
+| tune (prescan, then 1 or 2 calibrations) | 4 | 9.1 to 10.0 min | 39.0 min |
+| model (block runs, describing transients, one whole circuit) | 4 | 10.5 to 15.0 min | 51.5 min |
+| bank_step | 1 | 8.4 min | 8.4 min |
+| describing, nyquist | 4 each | 1.7 to 1.8 and 1.7 to 3.1 min | 16.9 min |
+| trip | 4 corners x 5 samples = 20 | 0.7 to 1.0 min | 16.2 min |
+| disabled | 2 corners x 3 temperatures = 6 | 0.5 to 0.7 min | 3.7 min |
+| tail, buffer, bank, merge, stress, cm_kick | 34, 4, 4, 4, 1, 1 | under 1 min | 2.0 min |
+| flow, logic, reset | 1 each | 2.6 min and seconds | 2.6 min |
+| faults (buffer width, DAC weight, finger merge, search) | 4 | 100 s in all | 1.7 min |
 
-That is 30 whole-circuit runs and about 158 CPU minutes, and the spec check took 27 minutes on
-eight cores shared as above. bank_step, the longest single run, starts only after the locked rows'
-benches, because signoff starts benches in the order of their rows, so it ends the spec check.
-`signoff/core.toml` (extraction, DRC, LVS and `nyquist_core` at three corners) takes about a
-minute and 3 CPU minutes alone, and runs in the same time as the whole IP's. The build and the
-tests add about two minutes. On 2 cores a whole `.ci/run` should take about four times as long.
+That is 70 whole-circuit runs and about 489 CPU minutes as measured, some 245 with a core each,
+and the spec check took 74 minutes on the shared cores. `signoff/core.toml` (extraction, DRC,
+LVS and `nyquist_core` at three corners) takes about a minute and 3 CPU minutes alone, and runs
+beside the whole IP's. The build and the tests add about two minutes. On 2 cores a whole `.ci/run`
+should take about four times as long as on eight.
 
 ## Documents
 
