@@ -126,7 +126,7 @@ crossings: rtl extracted
 BANKS := build/banks
 banks: rtl extracted
 	-for bench in vco_bank0 vco_bank1 vco_bank2 vco_bank3; do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner ff_cold --samples 0 --out $(BANKS)/$$bench-ff_cold & \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_cold --samples 0 --out $(BANKS)/$$bench-ff_cold & \
 	done; wait
 
 clean:

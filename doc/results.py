@@ -274,7 +274,7 @@ def corner_cell(entries, corner, judged, run, unit, full):
     notes = sorted({entry["note"] for entry in entries} - {""})
     if notes:
         return f"{span(entries, unit)} ({'; '.join(notes)})"
-    points = sorted({entry["point"] for entry in entries} - {""})
+    points = [point for point in dict.fromkeys(entry["point"] for entry in entries) if point]   # run order
     if points:
         what = "samples" if any(entry["sampled"] for entry in entries) else "values"
         return f"{span(entries, unit)} ({len(entries)} {what} at {' and '.join(points)})"

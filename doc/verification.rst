@@ -178,10 +178,11 @@ Low bank codes
 --------------
 
 ``make banks`` calibrates the whole IP from an EN edge at bank codes 0 to 3 at ff_cold, where the
-tank loses least (``benches/crossings.toml``, no mismatch, same build as the sign-off run). At ff
-and 125 C, where the trip is high and a code lifts the amplitude most, the same bank codes are own
-rows of the sign-off run (``fast_hot_bank*``), with signoff's five mismatch samples at each supply
-end (``signoff run -j 7 signoff/yerva.toml``).
+tank loses least (``signoff sim signoff/yerva.toml vco_bankN --corner ff_cold --samples 0``, no
+mismatch, same build as the sign-off run). At ff and 125 C, where the trip is high and a code
+lifts the amplitude most, the same bank codes are own rows of the sign-off run
+(``fast_hot_bank*``), with signoff's five mismatch samples at each supply end (``signoff run -j 7
+signoff/yerva.toml``).
 
 .. list-table::
    :header-rows: 1

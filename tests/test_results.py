@@ -99,6 +99,17 @@ def test_report_names_signoff_run_and_its_verdict(tmp_path):
     assert "``signoff run signoff/yerva.toml``, whose verdict was OPEN" in (output / "main_figures.inc").read_text()
 
 
+def test_row_run_at_points_names_them_and_does_not_count_them_as_samples(tmp_path):
+    spec = write_run(tmp_path / "run" / "spec")
+    values = (spec / "values.csv").read_text().replace(
+        "amplitude,tt sample 1,", "amplitude,tt temp=-40 sample 1,").replace(
+        "amplitude,tt sample 2,", "amplitude,tt temp=125 sample 1,")
+    (spec / "values.csv").write_text(values)
+    result, output = run(tmp_path, spec)
+    assert result.returncode == 0, result.stderr
+    assert "404.51 to 429.3 mV (2 samples at temp=-40 and temp=125)" in (output / "main_figures.inc").read_text()
+
+
 def test_missed_row_is_listed(tmp_path):
     spec = write_run(tmp_path / "run" / "spec", amplitudes=(470.0, 429.3))
     table = (spec / "table.md").read_text().replace("met on the schematic", "missed on the schematic")
