@@ -273,6 +273,33 @@ def test_sequences_need_the_gates():
         fixture.bench(1.8, logic="static", enable=[(1e-7, 1)])
 
 
+def test_power_up_ramps_the_supply_and_ties_en_and_bank_to_it():
+    text = fixture.bench(1.98, logic="gates", bank=4, supply_ramp=100e-9, reset_release=1.1e-6)
+    lines = text.splitlines()
+
+    assert "VSUP vsup 0 PWL(0 0 1e-07 {vdd})" in lines
+    assert "VRST rst_s 0 PWL(0 0 1.1e-06 0 1.1005e-06 {vdd})" in lines
+    assert "REN vsup en 1k" in lines
+    assert not any(line.startswith(("VEN", "VBK")) for line in lines)
+    assert [line for line in lines if line.startswith("RBK")] == [
+        "RBK0 0 bank0 1k", "RBK1 0 bank1 1k", "RBK2 vsup bank2 1k"]
+
+
+def test_default_bench_has_its_supply_up_from_the_start():
+    lines = fixture.bench(1.8, logic="gates").splitlines()
+    assert "VSUP vsup 0 {vdd}" in lines
+    assert "VRST rst_s 0 PWL(0 0 2e-08 0 2.05e-08 {vdd})" in lines
+
+
+def test_power_up_takes_no_other_sequence():
+    with pytest.raises(fixture.SimulationError, match="gate-level"):
+        fixture.bench(1.8, logic="static", supply_ramp=100e-9)
+    with pytest.raises(fixture.SimulationError, match="power-up"):
+        fixture.bench(1.8, logic="gates", supply_ramp=100e-9, enable=[(1e-7, 1)])
+    with pytest.raises(fixture.SimulationError, match="power-up"):
+        fixture.bench(1.8, logic="gates", supply_ramp=100e-9, bank_steps=[(1e-6, 7)])
+
+
 def test_kick_is_added_only_when_asked():
     from yerva import fixture
     plain = fixture.bench(1.8, logic="static")

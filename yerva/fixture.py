@@ -195,14 +195,16 @@ def edges(start, changes, edge=0.5e-9):
     return f"PWL({values})"
 
 
-def supply_and_coil(other):
+def supply_and_coil(other, supply_ramp=None):
     """Supply through the package and the coil, broken from the tank nodes by VAP and VAN.
 
-    other names what sits on tankp and tankn, for the comment.
+    other names what sits on tankp and tankn, for the comment. supply_ramp is the rise time of a
+    supply that starts at 0 V, or None for a supply that is up from the start.
     """
+    supply = "{vdd}" if supply_ramp is None else f"PWL(0 0 {supply_ramp:.9g} {{vdd}})"
     return f"""
 * SUPPLY AND PACKAGE
-VSUP vsup 0 {{vdd}}
+VSUP vsup 0 {supply}
 XPKG vsup 0 vdd vss yerva_package
 
 * COIL
@@ -214,7 +216,8 @@ VAN coiln tankn DC 0 AC 0
 
 
 def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched_bank=0,
-          vco=None, imbalance=IMBALANCE, common_kick=0.0, kick=False, enable=None, bank_steps=()):
+          vco=None, imbalance=IMBALANCE, common_kick=0.0, kick=False, enable=None, bank_steps=(),
+          supply_ramp=None, reset_release=RESET_RELEASE):
     """The IP with its coil, package, mixer load and sources. logic is 'gates' or 'static'.
 
     vco replaces cells/yerva_vco.spice (the sense copy). common_kick is a common-mode step of the
@@ -222,6 +225,9 @@ def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched
     pulse at the start, which starts a static-logic run within nanoseconds. enable lists the EN edges as
     (time, level) in place of the single rise at ENABLE_TIME, and bank_steps lists (time, code)
     changes of the BANK pins from bank.
+
+    supply_ramp powers the IP up: the supply rises from 0 V in that time, and EN and the BANK pins
+    that are high are tied to it. reset_release is when RST_N rises.
     """
     refp, refn = reference_levels(vdd)
     parts = [
@@ -238,7 +244,7 @@ def bench(vdd, *, logic, bank=4, noise_sigma=0.0, tail_on=False, code=0, latched
     else:
         parts.append(static_logic(tail_on, code, latched_bank))
 
-    parts.append(supply_and_coil("IP") + f"""
+    parts.append(supply_and_coil("IP", supply_ramp) + f"""
 * IP
 XIP vdd vss tankp tankn outp outn ibias refp refn clk rst_n en bank2 bank1 bank0
 + code3 code2 code1 code0 done fail yerva_vco
@@ -260,17 +266,18 @@ RRN refn_s refn 1k
 
     if logic == "gates":
         half = CLOCK_PERIOD / 2
-        if enable is None:
-            enable_source = f"PWL(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 0.5e-9:g} {{vdd}})"
+        if supply_ramp is not None:
+            enable_lines = "* EN tied to the supply\nREN vsup en 1k"
+        elif enable is None:
+            enable_lines = f"VEN en_s 0 PWL(0 0 {ENABLE_TIME:g} 0 {ENABLE_TIME + 0.5e-9:g} {{vdd}})\nREN en_s en 1k"
         else:
-            enable_source = edges(0, enable)
+            enable_lines = f"VEN en_s 0 {edges(0, enable)}\nREN en_s en 1k"
         parts.append(f"""* CLOCK AND CONTROL
 VCLK clk_s 0 PULSE(0 {{vdd}} {half:g} 200p 200p {half - 200e-12:g} {CLOCK_PERIOD:g})
 RCLK clk_s clk 50
-VRST rst_s 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 0.5e-9:g} {{vdd}})
+VRST rst_s 0 PWL(0 0 {reset_release:.9g} 0 {reset_release + 0.5e-9:.9g} {{vdd}})
 RRST rst_s rst_n 1k
-VEN en_s 0 {enable_source}
-REN en_s en 1k
+{enable_lines}
 """)
     else:
         parts.append("""* CLOCK AND CONTROL
@@ -281,9 +288,14 @@ RRST rst_s rst_n 1k
 VEN en_s 0 0
 REN en_s en 1k
 """)
-    if (bank_steps or enable is not None) and logic != "gates":
-        raise SimulationError("EN and BANK sequences need the gate-level logic")
+    if (bank_steps or enable is not None or supply_ramp is not None) and logic != "gates":
+        raise SimulationError("EN and BANK sequences and a power-up need the gate-level logic")
+    if supply_ramp is not None and (bank_steps or enable is not None):
+        raise SimulationError("a power-up ties EN and BANK to the supply, so it takes no EN or BANK sequence")
     for k in range(3):
+        if supply_ramp is not None:
+            parts.append(f"RBK{k} {'vsup' if (bank >> k) & 1 else '0'} bank{k} 1k")
+            continue
         if bank_steps:
             level = edges((bank >> k) & 1, [(time, (step >> k) & 1) for time, step in bank_steps])
         else:

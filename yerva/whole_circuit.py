@@ -35,16 +35,18 @@ def check_node(env):
 # TRANSIENT
 
 def transient(env, sigma, bank, last_enable=fixture.ENABLE_TIME, name="tran", enable=None,
-              bank_steps=()):
+              bank_steps=(), supply_ramp=None, reset_release=fixture.RESET_RELEASE):
     """The whole circuit with the gate-level logic from reset until HOLD after DONE.
 
     DONE is watched from the last enable edge, last_enable, on. The record stops at the first
-    time point HOLD after DONE rises, or SPAN after last_enable if DONE never comes.
+    time point HOLD after DONE rises, or SPAN after last_enable if DONE never comes. supply_ramp
+    and reset_release power the IP up as fixture.bench does; the calibration then starts at
+    reset_release, which is last_enable.
     """
     vdd = env["vdd"]
     hard_stop = last_enable + SPAN
     body = fixture.bench(vdd, logic="gates", bank=bank, noise_sigma=sigma, enable=enable,
-                         bank_steps=bank_steps)
+                         bank_steps=bank_steps, supply_ramp=supply_ramp, reset_release=reset_release)
     check = check_node(env)
     tail = {name: f"v({fixture.core_node(env['netlist'], 'xtail', name)})" for name in ("xp", "xn", "tpb", "tnb")}
     saved = ["v(tankp)", "v(tankn)", "v(vss)", "vsup#branch", *CODE_PINS, "v(done)", "v(fail)",
@@ -88,7 +90,8 @@ let sink_p = {tail["tpb"]} - v(vss)
 let sink_n = {tail["tnb"]} - v(vss)
 wrdata {name}.txt {' '.join(VECTORS)}
 """
-    text = fixture.deck("yerva whole circuit from an enable edge", body, control, vdd)
+    start_event = "an enable edge" if supply_ramp is None else "power-up"
+    text = fixture.deck(f"yerva whole circuit from {start_event}", body, control, vdd)
     log = fixture.run(env["dir"], name, text)
     check = fixture.printed(log, "check")
     time, vectors = measure.read_wrdata(env["dir"] / f"{name}.txt", VECTORS)
