@@ -5,7 +5,7 @@ CONFIG := signoff/yerva.toml
 include rtl/rtl.mk
 
 .PHONY: all test pytest signoff model-table vco nyquist tune trip describing buffer bank tail stress cm_kick \
-        bank_step mismatch crossings banks layout layout-png extracted flow flow-png plots results clean
+        bank_step mismatch crossings banks powerup layout layout-png extracted flow flow-png plots results clean
 
 all: rtl
 
@@ -120,6 +120,21 @@ crossings: rtl extracted
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out $(CROSSINGS)/$$bench-$$corner; \
 	done; done
+
+# Power-up at the four corners, RST_N released each of POWERUP_WAITS (ns) after a 100 ns supply
+# ramp, then the EN edge on a settled supply that each should match. The pin table's wait is read
+# from these runs.
+POWERUP := build/powerup
+POWERUP_WAITS ?= 200 400 600 800 1000
+POWERUP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+powerup: rtl extracted
+	-for wait in $(POWERUP_WAITS); do \
+	  $(SIGNOFF) sim $(CONFIG) powerup -D powerup_wait_ns=$$wait --corner $(POWERUP_CORNERS) --samples 0 -j 2 \
+	    --out $(POWERUP)/wait$$wait > $(POWERUP)-wait$$wait.log 2>&1 & \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(POWERUP_CORNERS) --samples 0 -j 2 --out $(POWERUP)/enable \
+	  > $(POWERUP)-enable.log 2>&1 & \
+	wait; cat $(POWERUP)-wait*.log $(POWERUP)-enable.log
 
 # Bank codes 0 to 3 at ff_cold, where the tank loses least. At ff and 125 C the same bank codes are
 # own rows of the sign-off run, with mismatch.

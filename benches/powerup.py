@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from yerva import fixture, whole_circuit
 
 RAMP = 100e-9                    # supply from 0 V to full in this time, the fastest the IP is held to
-WAIT = 100e-9                    # supply at full to the RST_N release
+WAIT = 1e-6                      # supply at full to the RST_N release, the pin table's wait
 
 
 def arguments():

@@ -72,8 +72,9 @@ and VDD.
    * - RST_N
      - digital in
      - active low
-     - asynchronous reset of the logic. Hold low until VDD and CLK are up, because the logic has
-       no power-on reset.
+     - asynchronous reset of the logic. Hold low until VDD and CLK have been up for at least
+       1 us, because the logic has no power-on reset. A calibration that starts sooner can stop
+       on the start-up transient and settle under 340 mV.
    * - EN
      - digital in
      - active high
@@ -184,7 +185,11 @@ Further rules:
   until EN is dropped and raised again. BANK is not synchronised and must be stable around edge 3.
 - RST_N low clears the logic at once, including the bank copy (bank code 0). EN high when RST_N is
   released counts as a rising EN.
-- The registers have no power-on reset. Hold RST_N low until VDD and CLK are up. With RST_N tied
+- The registers have no power-on reset. Hold RST_N low until VDD and CLK have been up for at
+  least 1 us, and start no calibration sooner. While the bias is still settling after the supply
+  comes up, the tank swings above each code's settled swing, so a search started then can stop on
+  that transient and settle under 340 mV. The wait is read from the power-up runs of
+  ``doc/verification.rst``, and the own rows ``powerup_*`` hold it at ff_cold. With RST_N tied
   high the logic can come up idle or holding any code, and stays so until EN is held low for two
   clock cycles and raised again.
 

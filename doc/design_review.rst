@@ -349,6 +349,11 @@ only the specification and that plan, who worked the cases by hand and ran no si
      - Trip nearly independent of the MIM corner: 1.3 pF coupling, 1 pF hold, replica density 1.2
        (``doc/failures.rst``).
      - Own rows ``fast_hot_bank*``.
+   * - D7
+     - At ff_cold, RST_N released 100 ns after power-up calibrated to code 1, 327 mV.
+     - high
+     - Pin table: hold RST_N low 1 us after VDD and CLK are up.
+     - Own rows ``powerup_*``; ``make powerup``.
 
 Changes to the architecture
 ---------------------------

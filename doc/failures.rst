@@ -418,3 +418,23 @@ bank 7 (own row ``bank_step_margin``, a listed miss) trip one code earlier, at c
 would have ruled the change out. And ss at 1.62 V and 125 C with the passives low, whose trip had
 been the highest but one (393.9 mV), now trips at 371.4 mV and calibrates at code 6 with a margin
 of 1.509 against 1.570 (``make crossings``).
+
+Calibration stopped early after power-up
+----------------------------------------
+
+The documents said to hold RST_N low until VDD and CLK are up, and no bench powered the IP up:
+every whole-IP run started from a settled supply with EN low. Powered up at ff_cold (100 ns supply
+ramp, EN tied to the supply, bank code 4, RST_N released 100 ns after the ramp), the search ended
+with DONE high at code 1 and the tank settled at 327.0 mV, under the amplitude row, where an EN
+edge on a settled supply calibrates to code 3 and 388.7 mV (``signoff sim signoff/yerva.toml
+powerup -D powerup_wait_ns=100 --corner ff_cold --samples 0``).
+
+Cause: the tail turned on while the bias was still settling after the supply came up, and at
+code 0 the tank swung to some 396 mV, over the 342.2 mV trip at ff_cold, so the search stopped at
+code 1, whose swing then fell from 402 mV to its settled 327 mV over some 0.6 us. The case was
+not run with the detector as it was before its last change.
+
+Fix: the pin table and the datasheet ask for RST_N to be held low until VDD and CLK have been up
+for at least 1 us. Released 400 ns or more after the ramp, the calibration at each of the four
+corners took the code of an EN edge (``make powerup``, doc/verification.rst), and the own rows
+``powerup_*`` hold the 1 us release at ff_cold. The circuit is unchanged.

@@ -213,6 +213,65 @@ Every case calibrates inside the amplitude row with DONE high and FAIL low, and 
 draw at bank code 0 and 1.62 V (``signoff sim signoff/yerva.toml vco_bank0 --corner ff_cold --at
 vdd=1.62 --at temp=125 --seed 7 --samples 5``) gives code 4 and 418.2 to 428.2 mV in all five.
 
+Power-up
+--------
+
+``make powerup`` powers the whole IP up at the four corners: the supply pin ramps from 0 V to the
+corner's supply in 100 ns through the bench package model, EN and BANK[2] are tied to the supply
+(bank code 4), CLK runs at 40 MHz from the start and RST_N is released a wait after the ramp ends
+(``signoff sim signoff/yerva.toml powerup -D powerup_wait_ns=W --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0``, no mismatch, seed 1, extracted core). The last column is the same IP from an EN
+edge on a settled supply (``signoff sim signoff/yerva.toml vco --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0``, same build). Each cell gives the calibrated code and amplitude, and every run ends
+with DONE high and FAIL low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wait 200 ns
+     - 400 ns
+     - 600 ns
+     - 800 ns
+     - 1000 ns
+     - EN edge
+   * - tt
+     - 5, 378.3 mV
+     - 6, 406.5 mV
+     - 6, 406.4 mV
+     - 6, 406.4 mV
+     - 6, 406.4 mV
+     - 6, 406.4 mV
+   * - ss_hot
+     - 10, 406.0 mV
+     - 10, 405.6 mV
+     - 10, 405.5 mV
+     - 10, 405.4 mV
+     - 10, 405.4 mV
+     - 10, 405.4 mV
+   * - ss_cold
+     - 7, 370.7 mV
+     - 7, 370.3 mV
+     - 7, 370.2 mV
+     - 7, 370.1 mV
+     - 7, 370.1 mV
+     - 7, 369.8 mV
+   * - ff_cold
+     - 2, 357.1 mV
+     - 3, 388.9 mV
+     - 3, 388.8 mV
+     - 3, 388.7 mV
+     - 3, 388.7 mV
+     - 3, 388.7 mV
+
+At 200 ns the search at tt and ff_cold stops one code under an EN edge's, and at ff_cold with a
+100 ns wait it stops at code 1 and settles at 327.0 mV, under the amplitude row
+(``signoff sim signoff/yerva.toml powerup -D powerup_wait_ns=100 --corner ff_cold --samples 0``).
+From 400 ns on every corner takes the EN edge's code, within 0.5 mV. The pin table asks for
+1 us, two and a half times the shortest wait that held. The runs have one ramp, one bank code and
+no mismatch; slower ramps and other bank codes were not run. The own rows ``powerup_*`` of the
+sign-off run hold the 1 us release at ff_cold.
+
 Device stress
 -------------
 

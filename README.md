@@ -84,8 +84,9 @@ headroom, the device stress at bank 0 one code above its calibrated code (0.9995
 ff_cold), bank code 0 at ff_cold (code 2, 405.9 mV, margin 2.005), bank codes 0 to 3 at ff and
 125 C at both supply ends with five mismatch samples each (404.0 to 443.5 mV, DONE high and FAIL
 low in all 40, settled by 0.52 us), a BANK step after DONE at ss_hot (the bank holds, and the
-second calibration at bank 7 gives code 12 and 397.6 mV) and the merged core against Magic's
-netlist of every finger (0.0005 to 0.0101% of the coil's loss in conductance, no difference in DC
+second calibration at bank 7 gives code 12 and 397.6 mV), power-up at ff_cold with RST_N released
+1 us after a 100 ns supply ramp (code 3 and 388.7 mV, as from an EN edge, in `make powerup`) and
+the merged core against Magic's netlist of every finger (0.0005 to 0.0101% of the coil's loss in conductance, no difference in DC
 current). Four own rows are open, as `signoff/pending` says: the core alone reaches a margin of
 1.5 only above 340 mV at ss_hot (1.4159 there, and 386.1 mV where it reaches 1.5), at bank 7 at
 ss_hot the calibrated margin is 1.454, and the disabled current.
@@ -127,6 +128,7 @@ make test        # what CI runs: RTL build, pytest, the RTL testbench and signof
 make mismatch    # recorded runs outside CI (doc/verification.rst)
 make crossings   # the same, at the crossings of the specification's ranges
 make banks       # bank codes 0 to 3 at ff_cold, and 0 and 1 at the fast corner hot
+make powerup     # power-up at the four corners, RST_N released 200 ns to 1 us after the ramp
 ```
 
 `make nyquist`, `make tune`, `make trip`, `make describing`, `make buffer`, `make bank` and
@@ -151,7 +153,7 @@ make flow-png     # redraws doc/flow.png from the routed block
 | IBIAS | analog in | 10 uA reference current into a diode to VSS, sunk also while EN is low |
 | REFP, REFN | analog in | REFN = VDD - 0.150 V, REFP = REFN + 0.105 V, through up to 1 kohm |
 | CLK | digital in | 40 MHz, 1.8 V CMOS |
-| RST_N, EN | digital in | asynchronous reset, held low until VDD and CLK are up, because the logic has no power-on reset; a rising EN, or EN high when reset is released, starts a calibration |
+| RST_N, EN | digital in | asynchronous reset, held low until VDD and CLK have been up for at least 1 us, because the logic has no power-on reset; a calibration that starts sooner can stop on the start-up transient and settle under 340 mV. A rising EN, or EN high when reset is released, starts a calibration |
 | BANK[2:0] | digital in | capacitor bank code, sampled at each start |
 | CODE[3:0], DONE, FAIL | digital out | calibrated code and status; FAIL is asserted when the first trip is at code 15 or no code trips |
 
