@@ -312,6 +312,9 @@ What was not run
 - Mismatch is simulated in ``vco`` and ``trip`` (five samples a corner), in ``vco_bank0`` to
   ``vco_bank3`` at ff and 125 C (five samples at 1.62 V and five at 1.98 V), in ``tail`` (30
   samples at tt), and in the runs of ``make mismatch``. Every other bench runs without mismatch.
+- Power-up was run with one supply ramp (0 V to full in 100 ns), at bank code 4 and without
+  mismatch (``make powerup``). Slower ramps, other bank codes and a supply that dips and recovers
+  were not run.
 - The crossings of the specification's ranges (``make crossings``, ``doc/verification.rst``) were
   run without mismatch, except ff at 125 C above. The thinnest is ss at 1.62 V and 125 C with the
   passives low, whose calibrated code holds a margin of 1.509 at bank 4 without mismatch and 1.509

@@ -247,6 +247,7 @@ where the search ends first.
 | tune (prescan, then 1 or 2 calibrations) | 4 | 9.1 to 10.0 min | 39.0 min |
 | model (block runs, describing transients, one whole circuit) | 4 | 10.5 to 15.0 min | 51.5 min |
 | bank_step | 1 | 8.4 min | 8.4 min |
+| powerup (RST_N 1 us after a 100 ns supply ramp), from a later run of seven benches at a time and nothing beside it | 1 | 4.5 min | 4.5 min |
 | describing, nyquist | 4 each | 1.7 to 1.8 and 1.7 to 3.1 min | 16.9 min |
 | trip | 4 corners x 5 samples = 20 | 0.7 to 1.0 min | 16.2 min |
 | disabled | 2 corners x 3 temperatures = 6 | 0.5 to 0.7 min | 3.7 min |
@@ -254,10 +255,10 @@ where the search ends first.
 | flow, logic, reset | 1 each | 2.6 min and seconds | 2.6 min |
 | faults (buffer width, DAC weight, finger merge, search) | 4 | 100 s in all | 1.7 min |
 
-That is 70 whole-circuit runs and about 489 CPU minutes as measured, some 245 with a core each,
-and the spec check took 74 minutes on the shared cores. `signoff/core.toml` (extraction, DRC,
-LVS and `nyquist_core` at three corners) takes about a minute and 3 CPU minutes alone, and runs
-beside the whole IP's. The build and the tests add about two minutes. On 2 cores a whole `.ci/run`
+That is 71 whole-circuit runs and about 494 CPU minutes as measured, some 247 with a core each,
+and the spec check took 74 minutes on the shared cores (45 minutes in the later run, alone).
+`signoff/core.toml` (extraction, DRC, LVS and `nyquist_core` at three corners) takes about a
+minute and 3 CPU minutes alone, and runs beside the whole IP's. The build and the tests add about two minutes. On 2 cores a whole `.ci/run`
 should take about four times as long as on eight.
 
 ## Documents
