@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import pathlib
 import sys
 
@@ -53,13 +52,7 @@ def main():
     print(f"held_freq_ghz = {after / 1e9:.5f}")
     print(f"carrier_shift_mhz = {abs(after - before) / 1e6:.4f}")
     print(f"second_bank = {second_bank}")
-    print(f"cal_code = {result.code}")
-    print(f"done = {result.done}")
-    print(f"fail = {result.fail}")
-    print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
-    # 99 us stands for an amplitude that never settles in the band, so the row fails there.
-    print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")
-    print(f"freq_ghz = {result.carrier / 1e9:.5f}")
+    whole_circuit.print_calibration(result)
     print(f"gm_margin = {margin:.3f}")
     print(f"net_margin = {net_margin:.3f}")
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import pathlib
 import sys
 
@@ -38,24 +37,15 @@ def main():
 
     sigma = fixture.coil_noise_sigma(env["dir"])
     record = whole_circuit.transient(env, sigma, bank, last_enable=release, name="powerup",
-                                     supply_ramp=ramp, reset_release=release)
+                                     supply_ramp=ramp)
+    # The RST_N release starts the calibration as an EN edge does, so the start-up time counts from it.
     result = whole_circuit.calibration(record, vdd, release)
-    driven = whole_circuit.bank_driven(record, vdd, record.end)
-    if driven != bank:
-        raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
+    whole_circuit.require_bank(record, vdd, bank)
 
     print(f"bank = {bank}")
     print(f"ramp_ns = {ramp * 1e9:g}")
     print(f"wait_ns = {args.wait_ns:g}")
-    print(f"cal_code = {result.code}")
-    print(f"done = {result.done}")
-    print(f"fail = {result.fail}")
-    print(f"calibrated = {int(result.done == 1 and result.fail == 0)}")
-    print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
-    # Measured from the RST_N release, which starts the calibration as an EN edge does. 99 us
-    # stands for an amplitude that never settles in the band, so the row fails there.
-    print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")
-    print(f"freq_ghz = {result.carrier / 1e9:.5f}")
+    whole_circuit.print_calibration(result)
 
 
 if __name__ == "__main__":

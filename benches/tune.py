@@ -47,9 +47,7 @@ def prescan(env, sigma):
 def calibrated(env, sigma, bank):
     record = whole_circuit.transient(env, sigma, bank, name=f"tran_bank{bank}")
     result = whole_circuit.calibration(record, env["vdd"], fixture.ENABLE_TIME)
-    driven = whole_circuit.bank_driven(record, env["vdd"], record.end)
-    if driven != bank:
-        raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
+    whole_circuit.require_bank(record, env["vdd"], bank)
     print(f"bank{bank}_freq_ghz = {result.carrier / 1e9:.5f}")
     print(f"bank{bank}_cal_code = {result.code}")
     print(f"bank{bank}_done = {result.done}")

@@ -27,9 +27,7 @@ def main():
     record = whole_circuit.transient(env, sigma, bank)
     stop = record.end
     result = whole_circuit.calibration(record, vdd, fixture.ENABLE_TIME)
-    driven = whole_circuit.bank_driven(record, vdd, stop)
-    if driven != bank:
-        raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
+    whole_circuit.require_bank(record, vdd, bank)
 
     # MARGIN AND TAIL HEADROOM AT THE CALIBRATED CODE
     margin, net_margin = whole_circuit.gm_margin(env, result.code, bank, result.carrier, record.check)
@@ -39,16 +37,9 @@ def main():
     sink = whole_circuit.headroom(lowest["sink"], saturation["sink"])
 
     print(f"bank = {bank}")
-    print(f"cal_code = {result.code}")
-    print(f"done = {result.done}")
-    print(f"fail = {result.fail}")
-    print(f"calibrated = {int(result.done == 1 and result.fail == 0)}")
-    print(f"amplitude_mv = {result.amplitude * 1e3:.2f}")
-    # 99 us stands for an amplitude that never settles in the band, so the row fails there.
-    print(f"settle_us = {result.settle * 1e6 if math.isfinite(result.settle) else 99:.4f}")
+    whole_circuit.print_calibration(result)
     print(f"spur_dbc = {result.spur:.2f}")
     print(f"spur_mhz = {result.spur_frequency / 1e6 if math.isfinite(result.spur_frequency) else 0:.1f}")
-    print(f"freq_ghz = {result.carrier / 1e9:.5f}")
     print(f"idd_ma = {result.idd * 1e3:.3f}")
     print(f"cm_amplitude_mv = {result.cm_amplitude * 1e3:.3f}")
     print(f"gm_margin = {margin:.3f}")

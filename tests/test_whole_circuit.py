@@ -355,3 +355,20 @@ def test_done_still_high_at_the_last_enable_is_refused():
     done = np.where(time > 0.5e-6, VDD, 0.0)
     with pytest.raises(fixture.SimulationError):
         whole_circuit.record_end(time, done, VDD, 1.7e-6, 3.6e-6)
+
+
+# PRINTED FIGURES
+
+def test_calibration_figures_print_99_us_for_no_settling_and_need_done_without_fail():
+    base = dict(code=3, done=1, fail=0, amplitude=0.38874, carrier=2.5309e9, settle=2.134e-7,
+                spur=-76.4, spur_frequency=2.45e9, idd=5.4e-3, cm_amplitude=0.014)
+    figures = whole_circuit.calibration_figures(whole_circuit.Calibration(**base))
+    assert figures == {"cal_code": "3", "done": "1", "fail": "0", "calibrated": "1",
+                       "amplitude_mv": "388.74", "settle_us": "0.2134", "freq_ghz": "2.53090"}
+
+    never = whole_circuit.calibration_figures(whole_circuit.Calibration(**{**base, "settle": math.inf}))
+    assert never["settle_us"] == "99.0000"
+    failed = whole_circuit.calibration_figures(whole_circuit.Calibration(**{**base, "fail": 1}))
+    assert failed["calibrated"] == "0"
+    undone = whole_circuit.calibration_figures(whole_circuit.Calibration(**{**base, "done": 0}))
+    assert undone["calibrated"] == "0"

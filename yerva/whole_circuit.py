@@ -35,16 +35,17 @@ def check_node(env):
 # TRANSIENT
 
 def transient(env, sigma, bank, last_enable=fixture.ENABLE_TIME, name="tran", enable=None,
-              bank_steps=(), supply_ramp=None, reset_release=fixture.RESET_RELEASE):
+              bank_steps=(), supply_ramp=None):
     """The whole circuit with the gate-level logic from reset until HOLD after DONE.
 
     DONE is watched from the last enable edge, last_enable, on. The record stops at the first
     time point HOLD after DONE rises, or SPAN after last_enable if DONE never comes. supply_ramp
-    and reset_release power the IP up as fixture.bench does; the calibration then starts at
-    reset_release, which is last_enable.
+    powers the IP up as fixture.bench does, with EN tied high, and RST_N is then released at
+    last_enable, which starts the calibration.
     """
     vdd = env["vdd"]
     hard_stop = last_enable + SPAN
+    reset_release = fixture.RESET_RELEASE if supply_ramp is None else last_enable
     body = fixture.bench(vdd, logic="gates", bank=bank, noise_sigma=sigma, enable=enable,
                          bank_steps=bank_steps, supply_ramp=supply_ramp, reset_release=reset_release)
     check = check_node(env)
@@ -158,6 +159,13 @@ def bank_driven(record, vdd, at):
     return word(record.time, record.vectors, BANK_BITS, vdd, at)
 
 
+def require_bank(record, vdd, bank):
+    """Raises unless the IP drives bank code bank at the record's end."""
+    driven = bank_driven(record, vdd, record.end)
+    if driven != bank:
+        raise fixture.SimulationError(f"the IP drives bank code {driven}, not {bank}")
+
+
 # CALIBRATED OSCILLATION
 
 def calibration(record, vdd, enable, stop=None):
@@ -185,6 +193,26 @@ def calibration(record, vdd, enable, stop=None):
     cm_amplitude = float(np.max(common_ac) - np.min(common_ac)) / 2
     return Calibration(code, done, fail, amplitude, carrier, settle, spur, spur_frequency,
                        mean_idd, cm_amplitude)
+
+
+def calibration_figures(result):
+    """The figures of a calibration that the whole-circuit benches print, as name and text."""
+    # 99 us stands for an amplitude that never settles in the band, so a row on it fails there.
+    settle = result.settle * 1e6 if math.isfinite(result.settle) else 99
+    return {
+        "cal_code": f"{result.code}",
+        "done": f"{result.done}",
+        "fail": f"{result.fail}",
+        "calibrated": f"{int(result.done == 1 and result.fail == 0)}",
+        "amplitude_mv": f"{result.amplitude * 1e3:.2f}",
+        "settle_us": f"{settle:.4f}",
+        "freq_ghz": f"{result.carrier / 1e9:.5f}",
+    }
+
+
+def print_calibration(result):
+    for name, text in calibration_figures(result).items():
+        print(f"{name} = {text}")
 
 
 # STATIC DECKS AT THE CALIBRATED CODE
